@@ -1,0 +1,64 @@
+* ganfll_drivers: switch gate buffers and clock buffers
+
+.subckt ganfll_drivers VDD VSS EN LRST LDIS LSMP LINT LCLAMP LRNG CKI
++ ENA RSTB DIS DISB SMP SMPB INT INTB CLAMP CLAMPB RNG RNGB CLK CKL
+
+* discharge gates
+* Both edges of DIS and DISB pass through the same chain. The DISB branch replaces one inverter
+* with an always-on transmission gate, so the two outputs cross mid-supply together and the
+* dummy turns off with the switch.
+xdis1p D1 LDIS VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+xdis1n D1 LDIS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdis2p D2 D1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xdis2n D2 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xdis3p D3 D2 VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=2
+xdis3n D3 D2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xdis4p DIS D3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6      $ 0.15 ns edges into about 60 fF at the slow corner
+xdis4n DIS D3 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+xtgp D2B VSS D1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+xtgn D2B VDD D1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xdisb3p D3B D2B VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
+xdisb3n D3B D2B VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+xdisb4p DISB D3B VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=2
+xdisb4n DISB D3B VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1
+
+* enable
+xena1p ENAN EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xena1n ENAN EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xena2p ENA ENAN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xena2n ENA ENAN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reset
+xrstp RSTB LRST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xrstn RSTB LRST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* sample, integrate, clamp, range
+* Each complement is driven first and the true output follows one inverter later.
+xsmp1p SMPB LSMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xsmp1n SMPB LSMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsmp2p SMP SMPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xsmp2n SMP SMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xint1p INTB LINT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xint1n INTB LINT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xint2p INT INTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xint2n INT INTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xclp1p CLAMPB LCLAMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xclp1n CLAMPB LCLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xclp2p CLAMP CLAMPB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xclp2n CLAMP CLAMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrng1p RNGB LRNG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xrng1n RNGB LRNG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrng2p RNG RNGB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xrng2n RNG RNGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* clocks
+xck1p CK1 CKI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xck1n CK1 CKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xck2p CKL CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xck2n CKL CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xck3p CK3 CKL VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xck3n CK3 CKL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xck4p CLK CK3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2       $ 100 fF pin load
+xck4n CLK CK3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+.ends ganfll_drivers

@@ -1,0 +1,76 @@
+* ganfll_integrator: PMOS-input folded-cascode Gm onto C_INT, with output gating and start clamp
+.subckt ganfll_integrator VDD VSS INP INN INT INTB CLAMP CLAMPB RNG RNGB IBIAS VSTART VCTRL
+
+* bias input, about 1 uA out of IBIAS
+xref IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=4u
+
+* tail, one unit always on and three more in the fast range
+* The unit is 0.53 um rather than 0.6 um so that Gm in the slow range is close to a quarter.
+xtail1 TAIL IBIAS VDD VDD sg13_lv_pmos w=0.53u l=4u
+xtail3 TAIL PFAST VDD VDD sg13_lv_pmos w=1.8u l=4u ng=3
+xrngon PFAST RNG IBIAS VDD sg13_lv_pmos w=0.3u l=0.13u
+xrngoff PFAST RNGB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* input pair
+* Large and in weak inversion for offset and gm per current. Bulk on its own source keeps the
+* tail in saturation at 1.08 V and -40 C with the inputs at VDD/4.
+xinp F1 INP TAIL TAIL sg13_lv_pmos w=20u l=1.5u ng=4
+xinn F2 INN TAIL TAIL sg13_lv_pmos w=20u l=1.5u ng=4
+
+* folded sinks
+* Long and narrow so their gm, and with it their share of the offset, stays about 0.7 of the pair's.
+xsink1 F1 NBIAS VSS VSS sg13_lv_nmos w=3u l=10u
+xsink2 F2 NBIAS VSS VSS sg13_lv_nmos w=3u l=10u
+
+* cascodes
+xncas1 X1 NG1 F1 VSS sg13_lv_nmos w=2u l=1u
+xncas2 OUT NG2 F2 VSS sg13_lv_nmos w=2u l=1u
+xpcas1 X1 PCAS T1 VDD sg13_lv_pmos w=2u l=1u
+xpcas2 OUT PCAS T2 VDD sg13_lv_pmos w=2u l=1u
+
+* cascode boost
+* The lv NMOS loses about 20% of its current per 0.4 V even at L = 10 um, which limits a plain
+* cascode to about 50 dB. A one-transistor boost on each side regulates F1 and F2 and gives 70 dB.
+* Its Vgs also sets F1 and F2 (0.17 V fast, 0.36 V slow corner), which is the low limit of VCTRL.
+xboost1 NG1 F1 VSS VSS sg13_lv_nmos w=0.3u l=2u
+xboost2 NG2 F2 VSS VSS sg13_lv_nmos w=0.3u l=2u
+xbload1 NG1 IBIAS VDD VDD sg13_lv_pmos w=0.5u l=8u
+xbload2 NG2 IBIAS VDD VDD sg13_lv_pmos w=0.5u l=8u
+
+* top mirror
+xtop1 T1 X1 VDD VDD sg13_lv_pmos w=2u l=4u
+xtop2 T2 X1 VDD VDD sg13_lv_pmos w=2u l=4u
+
+* bias legs, the sink leg scaled down in the slow range so the branches keep their output resistance
+xlegn1 NBIAS IBIAS VDD VDD sg13_lv_pmos w=0.13u l=4u
+xlegn2 NBIAS PFAST VDD VDD sg13_lv_pmos w=0.37u l=4u
+xdion NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.8u l=10u
+xlegp PCAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u
+xdiop PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=8u
+
+* output gating, minimum switches to keep the charge on OUT small
+xintn OUT INT VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u
+xintp OUT INTB VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u
+xdumn OUT INTB DUMMY VSS sg13_lv_nmos w=0.3u l=0.13u
+xdump OUT INT DUMMY VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* dummy follower
+* NMOS input is enough because VCTRL is high wherever the NMOS threshold is high. A few mV
+* of follower error move the loop by far less, since OUT holds only a few fF against C_INT.
+xfol1 FD VCTRL FS VSS sg13_lv_nmos w=2u l=1u
+xfol2 DUMMY DUMMY FS VSS sg13_lv_nmos w=2u l=1u
+xfolm1 FD FD VDD VDD sg13_lv_pmos w=1u l=2u
+xfolm2 DUMMY FD VDD VDD sg13_lv_pmos w=1u l=2u
+xfolt FS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u
+
+* integrating capacitor, 2.0 pF for Gm*T_int/C_INT of about 0.4
+xcint VCTRL VSS cap_cmim w=36.5u l=36.5u
+
+* start clamp, settles C_INT in well under 0.5 us
+xclampn VCTRL CLAMP VSTART VSS sg13_lv_nmos w=0.5u l=0.13u
+xclampp VCTRL CLAMPB VSTART VDD sg13_lv_pmos w=1u l=0.13u
+
+* wire load on VCTRL, estimated
+xwire VCTRL VSS cparasitic c=10f
+
+.ends ganfll_integrator

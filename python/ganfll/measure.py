@@ -1,0 +1,143 @@
+"""Figures from waveforms: frequency, error, lock time, loop gain, supply sensitivity, spread."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def load_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors, each written as a (time, value) pair."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: cannot read waveform ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasurementError(f"{path}: expected {2 * columns} columns of data, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: waveform holds non-numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def rising_edges(time, value, level):
+    """Times at which value rises through level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal-length vectors of at least two points")
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, periods):
+    """Mean frequency over the last `periods` periods of a list of rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if periods < 1 or edges.size < periods + 1:
+        raise MeasurementError(f"need {periods + 1} edges, have {edges.size}")
+    span = edges[-1] - edges[-1 - periods]
+    if span <= 0:
+        raise MeasurementError("edges are not increasing")
+    return periods / span
+
+
+def error_pct(measured, target):
+    if not (target > 0 and math.isfinite(measured)):
+        raise MeasurementError("frequency error needs a finite measurement and a positive target")
+    return 100.0 * (measured - target) / target
+
+
+def update_frequencies(update_edges, periods_per_update=4):
+    """Mean VCO frequency over each update, from the times at which updates start."""
+    update_edges = np.asarray(update_edges, dtype=float)
+    if update_edges.size < 2:
+        raise MeasurementError("need at least two update boundaries")
+    spans = np.diff(update_edges)
+    if np.any(spans <= 0):
+        raise MeasurementError("update boundaries are not increasing")
+    return update_edges[1:], periods_per_update / spans
+
+
+def lock_time(update_end, update_freq, start, tolerance=1e-3, final_updates=8):
+    """Time from start until every later update is within tolerance of the final frequency.
+
+    The final frequency is the mean over the last `final_updates` updates. Returns (lock time, final)."""
+    update_end = np.asarray(update_end, dtype=float)
+    update_freq = np.asarray(update_freq, dtype=float)
+    if update_freq.size < final_updates + 1 or update_end.shape != update_freq.shape:
+        raise MeasurementError(f"need more than {final_updates} updates to judge lock")
+    final = final_updates / np.sum(1.0 / update_freq[-final_updates:])
+    outside = np.nonzero(np.abs(update_freq / final - 1.0) > tolerance)[0]
+    if outside.size == 0:
+        locked_at = update_end[0]
+    else:
+        last = outside[-1]
+        if last >= update_freq.size - final_updates:
+            raise MeasurementError("not settled within tolerance in the final updates")
+        locked_at = update_end[last + 1]
+    return locked_at - start, final
+
+
+def loop_gain(update_freq, final, low=2e-4, high=2e-2):
+    """Sampled-loop gain per update, L = 1 - e[n+1]/e[n], over the linear settling region.
+
+    Only pairs whose relative errors both lie between low and high are used, to keep out the
+    slew-limited start and the quantisation floor at the end. The median ratio is taken."""
+    error = np.asarray(update_freq, dtype=float) / final - 1.0
+    ratios = []
+    for previous, following in zip(error[:-1], error[1:]):
+        if low <= abs(previous) <= high and low <= abs(following) <= high:
+            ratios.append(following / previous)
+    if len(ratios) < 2:
+        raise MeasurementError("fewer than two settling steps in the linear region")
+    return 1.0 - float(np.median(ratios))
+
+
+def supply_sensitivity_ppm_per_v(points):
+    """Largest frequency change per volt between any two supply points, in ppm of the mean frequency.
+
+    points: list of (vdd, frequency)."""
+    if len(points) < 2:
+        raise MeasurementError("need at least two supply points")
+    vdd = np.array([p[0] for p in points], dtype=float)
+    freq = np.array([p[1] for p in points], dtype=float)
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise MeasurementError("supply points need positive frequencies")
+    reference = float(np.mean(freq))
+    worst = 0.0
+    for i in range(len(points)):
+        for j in range(i + 1, len(points)):
+            if vdd[i] == vdd[j]:
+                raise MeasurementError("two points at the same supply")
+            slope = abs(freq[i] - freq[j]) / reference / abs(vdd[i] - vdd[j])
+            worst = max(worst, slope)
+    return 1e6 * worst
+
+
+def worst_error_pct(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = [float(e) for e in errors]
+    if not errors or not all(math.isfinite(e) for e in errors):
+        raise MeasurementError("need finite errors")
+    return max(errors, key=abs)
+
+
+def spread_pct(offset_v, tap_error_v, slope_v_per_s, period_s):
+    """Frequency deviation of one sample from its comparison error at lock.
+
+    At lock the held C0 voltage equals the tap plus the integrator's input offset. A voltage error
+    dv there moves the crossing by dv / slope, where slope (negative) is dV/dt of C0 at the crossing,
+    so the period moves by dT = dv / slope and the frequency by -dT / T."""
+    if not (slope_v_per_s < 0 and period_s > 0):
+        raise MeasurementError("the discharge slope must be negative and the period positive")
+    delta_t = (offset_v + tap_error_v) / slope_v_per_s
+    return -100.0 * delta_t / period_s

@@ -1,0 +1,208 @@
+"""ngspice runs for the command benches, inside signoff or by hand."""
+
+import os
+import re
+import resource
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+# process, res/cap corner, vdd, temp of the project's corners
+CORNERS = {
+    "typ": ("tt", "typ", 1.2, 27.0),
+    "slow": ("ss", "wcs", 1.08, -40.0),
+    "fast": ("ff", "bcs", 1.32, 125.0),
+}
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(name, vdd=None, temp=None, mismatch=False):
+    """Model header of one of the project's corners, for runs outside signoff."""
+    process, passive, corner_vdd, corner_temp = CORNERS[name]
+    suffix = "_mismatch" if mismatch else ""
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{passive}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{'typ' if passive == 'typ' else passive}",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
+        f".temp {corner_temp if temp is None else temp}",
+        f".param vdd={corner_vdd if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_values(text):
+    """Every 'name = number' line of an ngspice log, last one wins."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def expand(text, depth=0):
+    """Put $ROOT in and inline the project's own includes, as signoff does with a deck."""
+    if depth > 8:
+        raise SimulationError("includes nest too deep")
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+            path = Path(words[1])
+            if not path.is_file():
+                raise SimulationError(f"missing include {path}")
+            lines.append(expand(path.read_text(), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+class Context:
+    """Where and at which corner a command bench simulates."""
+
+    def __init__(self, header, netlist, workdir, vdd, temp, corner="typ", seed=None):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.workdir = Path(workdir)
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.corner = corner
+        self.seed = seed
+        self.cpu_s = 0.0
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_env(cls, corner=None):
+        env = os.environ
+        if "SIGNOFF_HEADER" in env:
+            return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                       env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], env.get("SIGNOFF_CORNER", "typ"),
+                       env.get("SIGNOFF_SEED") or None)
+        # by hand: the project's own header and every block in ip/
+        corner = corner or env.get("GANFLL_CORNER", "typ")
+        workdir = Path(env.get("GANFLL_RUN_DIR") or tempfile.mkdtemp(prefix=f"ganfll_{corner}_"))
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        header.write_text(corner_header(corner))
+        netlist = workdir / "cells.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "ip").glob("ganfll_*.spice"))
+                                   if path.name != "ganfll.spice"))
+        _, _, vdd, temp = CORNERS[corner]
+        return cls(header, netlist, workdir, vdd, temp, corner)
+
+    def header_text(self, vdd=None, temp=None):
+        """The corner's header, with the supply or temperature of one point of a sweep."""
+        lines = []
+        for line in self.header.read_text().splitlines():
+            words = line.lower().split()
+            if temp is not None and words[:1] == [".temp"]:
+                line = f".temp {temp}"
+            elif vdd is not None and words[:1] == [".param"] and words[1].startswith("vdd="):
+                line = f".param vdd={vdd}"
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+
+    def deck(self, name, body, vdd=None, temp=None):
+        header = self.header_text(vdd, temp)
+        if vdd is not None and f".param vdd={vdd}" not in header:
+            raise SimulationError("the header sets no supply to change")
+        if temp is not None and f".temp {temp}" not in header:
+            raise SimulationError("the header sets no temperature to change")
+        return f"* {name}\n{header}.include {self.netlist}\n" + expand(body).rstrip() + "\n.end\n"
+
+    def run(self, name, body, expect=(), vdd=None, temp=None, timeout_s=3600):
+        """Run one deck and return its printed values; any failure raises."""
+        path = self.workdir / f"{name}.sp"
+        path.write_text(self.deck(name, body, vdd, temp))
+        env = dict(os.environ)
+        env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            proc = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, env=env,
+                                  capture_output=True, text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice timed out") from error
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        log = proc.stdout + proc.stderr
+        (self.workdir / f"{name}.log").write_text(log)
+        if proc.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {name}.log")
+        for marker in ("Error", "error:", "failed!", "Transient solution failed", "timestep too small",
+                       "simulation(s) aborted", "Simulation interrupted"):
+            if marker in log:
+                raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
+        values = parse_values(proc.stdout)
+        missing = [key for key in expect if key not in values]
+        if missing:
+            raise SimulationError(f"{name}: no value for {', '.join(missing)}")
+        for key in expect:
+            if values[key] != values[key]:
+                raise SimulationError(f"{name}: {key} is not a number")
+        return values
+
+
+class Session:
+    """An interactive ngspice run, for runs that stop, change a code and resume."""
+
+    def __init__(self, ctx, name, body, vdd=None, temp=None):
+        self.ctx = ctx
+        self.name = name
+        path = ctx.workdir / f"{name}.sp"
+        path.write_text(ctx.deck(name, body, vdd, temp))
+        env = dict(os.environ)
+        env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.log = open(ctx.workdir / f"{name}.log", "w")
+        self.proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(path)], cwd=ctx.workdir, env=env, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+
+    def send(self, *commands):
+        """Send commands and wait until ngspice has done them; any error raises."""
+        self.count += 1
+        marker = f"ganfll_done_{self.count}"
+        self.proc.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+        self.proc.stdin.flush()
+        text = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        else:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice stopped before finishing, see {self.name}.log")
+        output = "".join(text)
+        for problem in ("Error", "error:", "failed!", "timestep too small", "Transient solution failed"):
+            if problem in output:
+                self.close()
+                raise SimulationError(f"{self.name}: '{problem}' in the log, see {self.name}.log")
+        return output
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        for line in self.proc.stdout or []:
+            self.log.write(line)
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.ctx.cpu_s += (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
