@@ -19,6 +19,7 @@ T_INT = PERIOD / 2
 C_INT = 2.0e-12  # the integrator's 36.5 um square cmim
 
 INTEGRATOR = """
+.option itl1=500 rshunt=1e12
 xdut VDD 0 INP INN VDD 0 0 VDD 0 VDD IBINT VSTART VCTRL ganfll_integrator
 xbias VDD 0 VDD IBINT IBVCO ganfll_bias
 xvcoload IBVCO IBVCO VDD VDD sg13_lv_pmos w=2u l=4u
@@ -66,12 +67,27 @@ wrdata rc_noise.txt onoise_spectrum
 .endc
 """
 
+VCO_LEVEL = """
+.option itl1=500 rshunt=1e12
+xvco VDD 0 VSTART IBVCO 0 VDD CKO VSTART ganfll_vco
+xbias VDD 0 VDD IBINT IBVCO ganfll_bias
+xintload IBINT IBINT VDD VDD sg13_lv_pmos w=2u l=2u
+vsupply VDD 0 {vdd}
+.control
+op
+let level = v(vstart)
+echo "vstart_v = $&level"
+.endc
+"""
+
+# VCTRL from a quiet source at the start level, near where the loop locks at every corner
 VCO_NOISE = """
+.option itl1=500 rshunt=1e12
 xvco VDD 0 VCTRL IBVCO 0 VDD CKO VSTART ganfll_vco
 xbias VDD 0 VDD IBINT IBVCO ganfll_bias
 xintload IBINT IBINT VDD VDD sg13_lv_pmos w=2u l=2u
 vsupply VDD 0 {vdd}
-vctrl VCTRL 0 0.45 ac 1
+vctrl VCTRL 0 LEVEL ac 1
 .control
 noise v(xvco.nb) vctrl dec 20 1k 1g
 setplot noise1
@@ -84,7 +100,7 @@ xvco VDD 0 VCTRL IBVCO 0 VDD CKO VSTART ganfll_vco
 xbias VDD 0 VDD IBINT IBVCO ganfll_bias
 xintload IBINT IBINT VDD VDD sg13_lv_pmos w=2u l=2u
 vsupply VDD 0 pwl(0 0 50n {vdd})
-vctrl source 0 LEVEL
+vctrl source VSTART LEVEL
 rctrl source VCTRL 10k
 xload CKO VDD 0 cko_load
 .subckt cko_load in vdd vss
@@ -93,7 +109,7 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 .options method=gear reltol=1e-4
 .csparam half={vdd/2}
-.tran 0.2n 2u uic
+.tran 0.2n 3u uic
 .control
 save v(cko)
 run
@@ -135,13 +151,14 @@ def main():
     # the Gm integrates while the inputs are still connected, so both see the same window
     sampled_v2 = jitter.integrate(freq, density, jitter.integrate_and_dump(T_INT))
 
-    ctx.run("vco_noise", VCO_NOISE)
+    level = ctx.run("vco_level", VCO_LEVEL, expect=["vstart_v"])["vstart_v"]
+    ctx.run("vco_noise", VCO_NOISE.replace("LEVEL", f"{level:.5f}"))
     freq, density = spectrum(ctx.workdir / "vco_noise.txt")
     vco_v2 = jitter.integrate(freq, density, jitter.integrate_and_dump(PERIOD))
 
-    levels = (0.43, 0.47)
-    freqs = [ctx.run(f"vco_{int(level * 1000)}", VCO_TRAN.replace("LEVEL", str(level)), expect=["f_hz"])["f_hz"]
-             for level in levels]
+    levels = (-0.02, 0.02)
+    freqs = [ctx.run(f"vco_{name}", VCO_TRAN.replace("LEVEL", str(level)), expect=["f_hz"])["f_hz"]
+             for name, level in zip(("below", "above"), levels)]
     kvco = (freqs[1] - freqs[0]) / (levels[1] - levels[0])
 
     # loop gain from the measured Gm and Kvco, on the exponential's slope at the tap

@@ -29,6 +29,7 @@ def main():
     print(f"freq_mhz = {best['freq_hz'] / 1e6:.6f}")
     print(f"vctrl_v = {best['vctrl_v']:.4f}")
     print(f"error_pct = {best['error_pct']:.5f}")
+    print(f"cpu_s_per_30us = {second['cpu_s_per_30us']:.1f}")
     print(f"cpu_s = {ctx.cpu_s:.1f}")
 
 

@@ -63,3 +63,52 @@ Whole loop
 * A 3 us whole-loop transient took 118 CPU seconds, 15 times the plan's cost. Loading the 240 PSP devices
   takes 3 ms an iteration, and the co-simulation made ngspice cut trtol to 1. Keeping trtol at 7 for the
   XSPICE parts (option xtrtol) took it to 65 s.
+* The first trimmed loop run at typical locked 0.27% below the period that the front-end table gave for
+  its code (9.974 MHz at 0x7FB, where the table said 100.00 ns). One code away was still 0.26% low, so a
+  neighbour alone could not trim it. The loop's own offset is now measured in the first run and the
+  second code is the one the table gives with that offset. The offset itself (about 1.1 mV at the
+  comparison) is not yet explained; the integrator's measured systematic offset accounts for 0.09 mV.
+* The discharge instants move about -700 ps/V against the VCO's edges at typical, against the review's
+  5 ps/V. The path from the VCO edge to the switch gate is the level restore, the clock buffers, the
+  bridges (a fixed 0.3 ns) and the driver chain, and its CMOS delays scale with VDD. The window between
+  the two instants moves -10.6 ps/V (-106 ppm/V of the period), which is what reaches the frequency.
+  Listed as unmet.
+* The jitter estimate is about 2840 ppm at typical against the 500 ppm stretch row. The VCO's V-to-I
+  runs at about 1 uA, and its current noise, averaged over one period, dominates. An earlier version of
+  the estimate also counted the start-level replica's noise, which is not in the loop once the clamp is
+  released; VCTRL now comes from a quiet source at the replica's level.
+* A deck that measured at {vdd/2} inside .control failed, because braces are not expanded there. The
+  level is passed in with .csparam.
+
+Front end
+---------
+
+* The tap sat at 0.280 V, because the fixed rsil was wired in parallel with TC bit 3 by a node-name slip.
+  The chain was renumbered.
+* The crossing was found 240 ns early. When SMP first closed, STAP at 0 V pulled the tap below c0. The
+  measures now start at the last bench cycle.
+* C0 drooped 0.14 mV before the discharge even at 27 °C, because the floating copy plates leaked through
+  the wide off RNG switch. Every bottom-plate switch is now a T-switch.
+* The slow range drifted 0.15 mV while held, because an NMOS T-switch cannot pass the fine node (0.6 V to
+  VDD). It is a PMOS T-switch now.
+* The fine span was 0.43 of design in the fast range and 9.8 times in the slow range. Shared fine plates
+  left the off bits 75% connected through the copies. The copies have their own plates now.
+* At 125 °C c0 rose 80 mV during the hold. Floating plates started at 0.45 V, swung below ground and
+  pumped charge into C0. The off plates are tied to C0 during reset.
+* Fine plates below ground at 125 °C put about 1 mV on c0. The fine caps are switched at their top
+  plates by PMOS.
+* C0 ended the reset 7.8 mV short of VDD, because the plates were precharged to VDD through a weak PMOS
+  that fought the reset. They are precharged to C0 instead.
+* A 3 mV kick on c0 at the end of the reset came from the channel charge of a 1 um long precharge PMOS.
+  It is minimum size now.
+* The front end alone does not find its operating point with the default iteration limit and no shunts,
+  because the off plates and the fine node float. Its benches use itl1=500 and rshunt=1e12 (1 pA/V).
+* The slow-corner crossing never came for 0xFFF, because the 140 ns window was shorter than 154 ns. The
+  window is 170 ns.
+* The reset PMOS at 1 um / 0.13 um leaked 12 nA at ff and 125 °C. It is 3 um / 0.3 um now.
+* The lock period is 1.6 ns below the crossing period, and the crossing-period ratio of the ranges was
+  3.95, because C0 keeps charging R0's body and the switch node after the switch opens. The range copies
+  are sized on the lock period (T_slow / T_fast = 3.9997 at 0x800).
+* The half-width dummy of the plan left -3110 ppm/V on the lock period with the bench's 0.1 ns edges, and
+  no dummy left +2950 ppm/V. A quarter-width dummy gives -710 ppm/V. This is to be rechecked with the
+  real drivers at every corner.

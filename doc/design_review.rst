@@ -20,74 +20,75 @@ bench was simulated in this project, and the result column gives what it printed
      - rsil in the VDD-side leg adds TC at every code, so the best code leaves +1.7% at 125 °C.
      - blocks the design
      - The trimmed rppd/rsil leg R2 goes to ground and R1 (rppd) to VDD.
-     - ``benches/frontend_tc.py`` at typical, -40/27/125 °C, TC 0 and 15. RESULT_R1
+     - ``benches/frontend_tc.py`` at typical, -40/27/125 °C, TC 0 and 15. Run: the period's slope is +60.7 ppm/K at code 0 and -60.2 ppm/K at code 15, so it changes sign; code 8 is flattest.
    * - R2
      - The discharge switch leaks the held sample at 125 °C (1 to 6% of frequency).
      - fails fast_error, slow_error
      - Small T-switch with its midpoint pulled high while off, on-resistance balanced against R2's path.
-     - Droop bench at ff 125 °C and 1.08/1.32 V: not run yet (corner work).
+     - The front end's droop measure (``python/ganfll/frontend.py``), run by hand at ff, 125 °C: 0.58 mV while held and 0.20 mV before the discharge at 1.32 V, 0.56 and 0.16 mV at 1.08 V, against 0.1 mV. Unmet, listed. Not yet a row.
    * - R3
      - The overlap charge of the discharge switch puts a fixed 1.8 to 4 mV on C0, -3700 to -8400 ppm/V.
      - fails supply_sensitivity_fast
      - Smaller switch and a half-width dummy driven by the complementary phase.
-     - fast.supply_ppm_per_v at every corner: run in CI, see the README table.
+     - fast.supply_ppm_per_v, run in CI at typical only: 4334 ppm/V, unmet and listed. The dummy is quarter width, not half: with the bench's 0.1 ns edges half width left -3110 ppm/V and quarter width -710 ppm/V on the front end alone. Not run at the other corners yet.
    * - R4
      - Slow discharge gate edges make the window grow with VDD, about +7000 ppm/V.
      - fails supply_sensitivity_fast
      - Discharge gate edges of 0.15 ns or faster; on-resistances balanced as Ron2/R2 = (Ron0/R0)/k.
-     - ``benches/drivers_edges.sp`` and fast.supply_ppm_per_v: run in CI at every corner.
+     - ``benches/drivers_edges.sp``, run by hand at every corner at 1.08 and 1.32 V: DIS edges 31 to 78 ps, tplh - tphl moving -4.2 ps/V at typical and -13.8 ps/V at slow. fast.supply_ppm_per_v as for R3.
    * - R5
      - Six coarse bits of 0.7% cannot reach 10 MHz at the bcs passive corner.
      - fails lock_every_corner
      - Coarse steps of about 0.8% and a fine span of 1.1 coarse steps, about ±25% in all.
-     - trim bench at every corner in CI, lock_every_corner at the fast corner.
+     - trim bench at every corner in CI: the extreme codes bracket 100 ns with 13.2% (slow) and 3.8% (fast) to spare. lock_every_corner met at the fast corner (-0.003%).
    * - R6
      - The curvature budget was four times too small.
      - margin
      - The budget carries +0.30% one-sided; the TC step is halved to about 8 ppm/K.
-     - The 5 °C transistor curve (make target): not run yet. fast_error at -40 and 125 °C in CI.
+     - The 5 °C transistor curve (make target): not built yet. fast_error at typical in CI: -0.31% at -40 °C and -0.18% at 125 °C (1.2 V).
    * - R7
      - The VCTRL start level does not exist while EN is low, so the loop slews from 0 V.
      - fails lock_time at ss
      - The clamp holds VCTRL at the replica start level for 16 VCO periods after EN, and the VCO runs only
        once the bias does.
-     - ``benches/lock.sp`` from EN with no initial condition at typical. RESULT_R7
+     - ``benches/lock.sp`` from EN with no initial condition at typical. Run at every corner: VCTRL 0.447 V against a start level of 0.449 V at the first integration (typical), lock in 3.9 µs (typical), 5.5 µs (slow) and 4.0 µs (fast).
    * - R8
      - Bridges with fixed levels fake a supply term of about ±8300 ppm/V.
      - false figure
      - Bridge levels from each point's VDD, thresholds at VDD/2, edges and delays of 0.1 ns.
-     - ``benches/drivers_supply.py`` at typical, 1.08 and 1.32 V. RESULT_R8
+     - ``benches/drivers_supply.py`` at typical, 1.08 and 1.32 V. Run: turn-on -699 ps/V, turn-off -710 ps/V, window -10.6 ps/V. Unmet and listed: the instants follow the CMOS delays of the VCO's level restore, the clock buffers and the driver chain, which silicon has too.
    * - R9
      - CI time was understated and could pass the 120-minute limit.
      - margin
      - Trim code from the table, the loop at that code and its neighbour, the neighbour started from the
        locked VCTRL, short faults, cpu_s printed by every command bench.
-     - CPU time of each bench and of the whole CI run in the README. RESULT_R9
+     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs about 1100 CPU s for 30 µs against the plan's 60, so the fast and slow sweeps run at typical only so far. Listed.
    * - S1
      - The slow range was signed off with its own trim code, but the chip has one FT code for both ranges.
        Capacitance on C0 that does not scale by four leaves the slow period about 0.75% short.
      - fails slow_error in use
      - The slow bench runs with the code found in the fast range. The front end switches in a fixed
        capacitance with the range copies so that the slow period is four fast periods at the same code.
-     - slow bench in CI. RESULT_S1
+     - slow bench in CI. Run at typical: worst +0.28% over the nine points on the fast range's code. T_slow / T_fast is 3.998 to 4.0005 over the code range (front end alone).
    * - S2
      - The rise/fall skew of the real phase logic changes the discharge window with VDD, up to
        1800 ppm/V, and no row sees it.
      - fails supply_sensitivity in silicon
      - Still open: both discharge edges are to come from one transistor-level flip-flop in the drivers,
        clocked by the VCO. Listed in signoff/pending.
-     - Not built yet.
+     - Not built yet. The drivers' own rise/fall difference is in R4's run.
    * - S3
      - The fine bank behind a series capacitor is not additive, so single-bit runs hide a 0.2% jump at
        the coarse boundaries.
      - fails trim_step
      - The trim table simulates all 64 fine codes and takes step_pct over all 4096 codes, coarse
        boundaries included.
-     - trim bench in CI, ``tests/test_trim.py``. RESULT_S3
+     - trim bench in CI, ``tests/test_trim.py``. Run: step_pct 0.085% (typical), 0.084% (slow), 0.052% (fast).
    * - S4
      - fast_error, slow_error and mismatch_spread can pass on the schematic front end, though they are
        required with the extracted front end.
      - false pass
-     - The three rows stay in signoff/pending until the front end is drawn and its extracted netlist
-       replaces the schematic in these benches.
+     - Not built yet. signoff reports each of these rows as met or unmet "on the schematic". The front
+       end's layout, its analog configuration and the extracted front end in these benches are listed
+       in signoff/pending (frontend_layout), and fast_error and slow_error are open there anyway.
      - Not built yet (no layout).

@@ -106,6 +106,7 @@ def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, te
     vdd_run = ctx.vdd if vdd is None else vdd
     period = update_s(range_bit) / 4
     limit = 0.5e-6 + limit_updates * update_s(range_bit)
+    cpu_before = ctx.cpu_s
     session = open_session(ctx, name, first_code, tc, range_bit, vdd, temp, limit + 4 * UPDATES_MEASURED * 4 * period)
     try:
         first = settled(session, f"{name}_first", vdd_run, range_bit, first_stop_s(range_bit), limit)
@@ -122,5 +123,7 @@ def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, te
     finally:
         session.close()
     first["code"], second["code"] = first_code, second_code
+    # the cost of the whole-loop transient alone, scaled to the plan's 30 us
+    second["cpu_s_per_30us"] = (ctx.cpu_s - cpu_before) / second["end_s"] * 30e-6
     best = min((first, second), key=lambda result: abs(result["error_pct"]))
     return best, first, second

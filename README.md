@@ -22,7 +22,59 @@ target is ±0.8% from -40 to 125 °C. One pin selects a 2.5 MHz low-power range.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from `signoff run signoff/ganfll.toml`
+on 2026-12-21 at the commit that added this table, with the same benches that CI runs. "typ" is tt,
+typical passives, 1.2 V, 27 °C; "slow" is ss, wcs, 1.08 V, -40 °C; "fast" is ff, bcs, 1.32 V, 125 °C.
+Rows that are not met, not run at every corner, or not built yet are listed in `signoff/pending`.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| lock_typical, lock_every_corner: loop trimmed at the corner | ±0.1% | +0.015% | -0.002% | -0.003% | met |
+| fast_error: fast range after one trim, 9 points | ±0.8% | -0.36% (worst) | not run | not run | open |
+| fast_error_tight (stretch) | ±0.4% | -0.36% (worst) | not run | not run | printed |
+| slow_error: slow range on the fast range's code, 9 points | ±0.8% | +0.28% (worst) | not run | not run | open |
+| lock_time: EN to within 0.1% | ≤ 20 µs | 3.93 µs | 5.49 µs | 4.02 µs | met |
+| loop_stability: loop gain per update | 0.2 to 1.5 | 0.67 | 0.65 | 0.45 | met |
+| mismatch_spread: 3σ of 30 samples before trim | ±1.5% | -0.72 to +0.82% | | | met |
+| supply_sensitivity_fast | ≤ 4000 ppm/V | 4334 ppm/V | not run | not run | open |
+| supply_sensitivity_slow | ≤ 4000 ppm/V | 2552 ppm/V | not run | not run | open |
+| supply_power: fast range, locked | ≤ 150 µW | 28.1 µW | | | met |
+| trim_range_down, trim_range_up | ≥ 20% | 27.1%, 27.1% | 27.1%, 27.1% | 26.9%, 26.9% | met |
+| trim_step: largest step over all 4096 codes | ≤ 0.1% | 0.085% | | 0.052% (least) | met |
+| bias_startup | ≤ 2 µs | 0.11 µs | 0.16 µs | 0.38 µs | met |
+| jitter (stretch), estimate from .noise | ≤ 500 ppm | 2836 ppm | see CI | see CI | printed, unmet |
+| model_agreement, model_fast_error | ±0.1%, ±0.8% | | | | not built |
+| logic_bench, logic_reset, flow rows | | | | | not built |
+
+The mismatch spread combines the integrator's offset (σ 0.97 mV over the 30 samples) and the divider's
+ratio through the front end's slope at lock (4.10 V/µs). The jitter figure is an estimate from .noise
+of the integrator, the sampled nodes and the VCO's V-to-I; the ring's own switching devices are not in
+it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I's current noise.
+
+### Design review runs
+
+| Case | Run | Result |
+|---|---|---|
+| R1, divider TC | `benches/frontend_tc.py`, typical, TC 0 and 15 | slope +60.7 and -60.2 ppm/K, best code 8 |
+| R7, start level | `benches/lock.sp` from EN, no initial condition | VCTRL 0.447 V against VSTART 0.449 V at the first integration (typ) |
+| R8, bridge levels | `benches/drivers_supply.py`, typical, 1.08 and 1.32 V | on -699 ps/V, off -710 ps/V, window -10.6 ps/V: unmet, see `signoff/pending` |
+| R9, CPU time | cpu_s of every command bench, table below | unmet for the loop benches |
+
+### CPU time
+
+| Bench | CPU per run | Runs in CI |
+|---|---|---|
+| loop (trim table, then about 15 µs of loop) | 731 to 796 s | 3 corners |
+| whole-loop transient, scaled to 30 µs | about 1100 s | (plan: 60 s) |
+| fast (TC search, trim, 9 loop points) | 2986 s | typical |
+| slow (fast-range trim, 9 slow-range points) | 4378 s | typical |
+| lock (12 µs deck) | about 470 s | 3 corners |
+| trim | 152 to 232 s | 3 corners |
+| mismatch, one sample | 20 to 27 s | 30 samples |
+| jitter | 45 to 67 s | 3 corners |
+| drivers (R8) | 191 s | typical |
+
+The signoff run took 34 minutes of wall time on 8 cores.
 
 ## Running it
 
