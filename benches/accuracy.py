@@ -32,7 +32,7 @@ def main():
     ctx = spice.Context.from_env(args.corner)
     range_bit = 1 if args.range == "slow" else 0
     if ctx.corner not in TYPICAL_CORNERS:
-        # Deferred, and it fails so the row stays open: nine loop runs cost about 45 CPU minutes a
+        # Deferred, and it fails so the row stays open: the sweep costs 50 to 70 CPU minutes a
         # corner, which the CI plan for the process corners has yet to fit.
         print(f"accuracy: the {args.range} sweep is not run at corner {ctx.corner} yet", file=sys.stderr)
         sys.exit(3)

@@ -12,7 +12,8 @@ TRIM_VDD = 1.2
 
 
 def jobs():
-    return max(1, int(os.environ.get("GANFLL_JOBS", max(1, (os.cpu_count() or 2) // 2))))
+    """Workers for the sweep: five on eight cores, so the eight points left after the trim take two rounds."""
+    return max(1, int(os.environ.get("GANFLL_JOBS", (os.cpu_count() or 2) // 2 + 1)))
 
 
 def _point(args):

@@ -23,7 +23,7 @@ target is ±0.8% from -40 to 125 °C. One pin selects a 2.5 MHz low-power range.
 ## Results
 
 All figures are from the schematic (no block is drawn yet), from `signoff run signoff/ganfll.toml`
-on 2026-12-21 at the commit that added this table, with the same benches that CI runs. "typ" is tt,
+in the CI run of 2026-12-21 on the commit that added this table. "typ" is tt,
 typical passives, 1.2 V, 27 °C; "slow" is ss, wcs, 1.08 V, -40 °C; "fast" is ff, bcs, 1.32 V, 125 °C.
 Rows that are not met, not run at every corner, or not built yet are listed in `signoff/pending`.
 
@@ -42,7 +42,7 @@ Rows that are not met, not run at every corner, or not built yet are listed in `
 | trim_range_down, trim_range_up | ≥ 20% | 27.1%, 27.1% | 27.1%, 27.1% | 26.9%, 26.9% | met |
 | trim_step: largest step over all 4096 codes | ≤ 0.1% | 0.085% | | 0.052% (least) | met |
 | bias_startup | ≤ 2 µs | 0.11 µs | 0.16 µs | 0.38 µs | met |
-| jitter (stretch), estimate from .noise | ≤ 500 ppm | 2836 ppm | see CI | see CI | printed, unmet |
+| jitter (stretch), estimate from .noise | ≤ 500 ppm | 2836 ppm | 2229 ppm | 2898 ppm | printed, unmet |
 | model_agreement, model_fast_error | ±0.1%, ±0.8% | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
@@ -64,26 +64,16 @@ it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I'
 
 | Bench | CPU per run | Runs in CI |
 |---|---|---|
-| loop (trim table, then about 15 µs of loop) | 731 to 796 s | 3 corners |
-| whole-loop transient, scaled to 30 µs | about 1100 s | (plan: 60 s) |
-| fast (TC search, trim, 9 loop points) | 2986 s | typical |
-| slow (fast-range trim, 9 slow-range points) | 4378 s | typical |
-| lock (12 µs deck) | about 470 s | 3 corners |
-| trim | 152 to 232 s | 3 corners |
-| mismatch, one sample | 20 to 27 s | 30 samples |
-| jitter | 45 to 67 s | 3 corners |
-| drivers (R8) | 191 s | typical |
+| loop (trim table, then about 15 µs of loop) | 690 to 746 s | 3 corners |
+| whole-loop transient, scaled to 30 µs | 956 to 1008 s | (plan: 60 s) |
+| fast (TC search, trim, 9 loop points) | 2844 s | typical |
+| slow (fast-range trim, 9 slow-range points) | 4042 s | typical |
+| lock (12 µs deck) | about 460 s, from a hand run at 38.6 CPU s/µs (the deck prints no CPU time) | 3 corners |
+| trim | 123 to 189 s | 3 corners |
+| mismatch, one sample | 17 s | 30 samples |
+| jitter | 56 to 66 s | 3 corners |
+| drivers (R8) | 151 s | typical |
 
-The signoff run took 34 minutes of wall time on 8 cores.
-
-## Running it
-
-The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy and pytest (`requirements.txt`), and `signoff`, the sign-off command
-installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
-
-    make lock     # builds the phase generator and runs the whole loop, trimmed at the typical corner
-    make test     # measurement tests, then signoff run signoff/ganfll.toml
-
-`.ci/run` installs the Python packages, builds everything and calls `make test`, then prints
-`signoff/pending`, the rows and parts that are not met or not built yet.
+CI (`.ci/run` on a clean clone) took 1935 s of wall time on 8 cores, 32 minutes, of which the signoff
+run is nearly all. The fast and slow sweeps are not run at the slow and fast corners yet: at this cost
+they would add about 4 CPU hours.
