@@ -67,12 +67,18 @@ wrdata rc_noise.txt onoise_spectrum
 .endc
 """
 
-VCO_LEVEL = """
+# the VCO on the bias block, with VCTRL from the deck
+VCO_ON_BIAS = """
 .option itl1=500 rshunt=1e12
-xvco VDD 0 VSTART IBVCO 0 VDD CKO VSTART ganfll_vco
+xvco VDD 0 VCTRL IBVCO 0 VDD CKO VSTART ganfll_vco
 xbias VDD 0 VDD IBINT IBVCO ganfll_bias
 xintload IBINT IBINT VDD VDD sg13_lv_pmos w=2u l=2u
 vsupply VDD 0 {vdd}
+"""
+
+# the start level, with VCTRL tied to it
+VCO_LEVEL = VCO_ON_BIAS + """
+vtie VCTRL VSTART 0
 .control
 op
 let level = v(vstart)
@@ -81,12 +87,7 @@ echo "vstart_v = $&level"
 """
 
 # VCTRL from a quiet source at the start level, near where the loop locks at every corner
-VCO_NOISE = """
-.option itl1=500 rshunt=1e12
-xvco VDD 0 VCTRL IBVCO 0 VDD CKO VSTART ganfll_vco
-xbias VDD 0 VDD IBINT IBVCO ganfll_bias
-xintload IBINT IBINT VDD VDD sg13_lv_pmos w=2u l=2u
-vsupply VDD 0 {vdd}
+VCO_NOISE = VCO_ON_BIAS + """
 vctrl VCTRL 0 LEVEL ac 1
 .control
 noise v(xvco.nb) vctrl dec 20 1k 1g
