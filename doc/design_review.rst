@@ -25,7 +25,7 @@ bench was simulated in this project, and the result column gives what it printed
      - The discharge switch leaks the held sample at 125 °C (1 to 6% of frequency).
      - fails fast_error, slow_error
      - Small T-switch with its midpoint pulled high while off, on-resistance balanced against R2's path.
-     - The front end's droop measure (``python/ganfll/frontend.py``), run by hand at ff, 125 °C: 0.58 mV while held and 0.20 mV before the discharge at 1.32 V, 0.56 and 0.16 mV at 1.08 V, against 0.1 mV. Unmet, listed. Not yet a row.
+     - The front end's droop measure (``python/ganfll/frontend.py``), run outside CI at ff, 125 °C: 0.58 mV while held and 0.20 mV before the discharge at 1.32 V, 0.56 and 0.16 mV at 1.08 V, against 0.1 mV. Unmet, listed. Not yet a row.
    * - R3
      - The overlap charge of the discharge switch puts a fixed 1.8 to 4 mV on C0, -3700 to -8400 ppm/V.
      - fails supply_sensitivity_fast
@@ -35,7 +35,7 @@ bench was simulated in this project, and the result column gives what it printed
      - Slow discharge gate edges make the window grow with VDD, about +7000 ppm/V.
      - fails supply_sensitivity_fast
      - Discharge gate edges of 0.15 ns or faster; on-resistances balanced as Ron2/R2 = (Ron0/R0)/k.
-     - ``benches/drivers_edges.sp``, run by hand at every corner at 1.08 and 1.32 V: DIS edges 31 to 78 ps, tplh - tphl moving -4.2 ps/V at typical and -13.8 ps/V at slow. fast.supply_ppm_per_v as for R3.
+     - ``benches/drivers_edges.sp``, run outside CI at every corner at 1.08 and 1.32 V: DIS edges 31 to 78 ps, tplh - tphl moving -4.2 ps/V at typical and -13.8 ps/V at slow. fast.supply_ppm_per_v as for R3.
    * - R5
      - Six coarse bits of 0.7% cannot reach 10 MHz at the bcs passive corner.
      - fails lock_every_corner

@@ -1,4 +1,4 @@
-"""ngspice runs for the command benches, inside signoff or by hand."""
+"""ngspice runs for the command benches, inside signoff or outside it."""
 
 import os
 import re
@@ -90,7 +90,7 @@ class Context:
             return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
                        env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], env.get("SIGNOFF_CORNER", "typ"),
                        env.get("SIGNOFF_SEED") or None)
-        # by hand: the project's own header and every block in ip/
+        # outside signoff: the project's own header and every block in ip/
         corner = corner or env.get("GANFLL_CORNER", "typ")
         workdir = Path(env.get("GANFLL_RUN_DIR") or tempfile.mkdtemp(prefix=f"ganfll_{corner}_"))
         workdir.mkdir(parents=True, exist_ok=True)

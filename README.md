@@ -39,8 +39,8 @@ Rows that are not met, not run at every corner, or not built yet are listed in `
 | supply_sensitivity_fast | ≤ 4000 ppm/V | 4334 ppm/V | not run | not run | open |
 | supply_sensitivity_slow | ≤ 4000 ppm/V | 2552 ppm/V | not run | not run | open |
 | supply_power: fast range, locked | ≤ 150 µW | 28.1 µW | | | met |
-| trim_range_down, trim_range_up | ≥ 20% | 27.1%, 27.1% | 27.1%, 27.1% | 26.9%, 26.9% | met |
-| trim_step: largest step over all 4096 codes | ≤ 0.1% | 0.085% | | 0.052% (least) | met |
+| trim_range_down, trim_range_up | ≥ 20% | 27.07%, 27.08% | 27.10%, 27.09% | 26.93%, 26.87% | met |
+| trim_step: largest step over all 4096 codes | ≤ 0.1% | 0.085% | 0.084% | 0.052% | met |
 | bias_startup | ≤ 2 µs | 0.11 µs | 0.16 µs | 0.38 µs | met |
 | jitter (stretch), estimate from .noise | ≤ 500 ppm | 2836 ppm | 2229 ppm | 2898 ppm | printed, unmet |
 | model_agreement, model_fast_error | ±0.1%, ±0.8% | | | | not built |
