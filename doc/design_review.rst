@@ -62,7 +62,7 @@ bench was simulated in this project, and the result column gives what it printed
      - margin
      - Trim code from the table, the loop at that code and its neighbour, the neighbour started from the
        locked VCTRL, short faults, cpu_s printed by every command bench.
-     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs about 1000 CPU s for 30 µs against the plan's 60, so the fast and slow sweeps run at typical only so far. Listed.
+     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs 890 to 1010 CPU s for 30 µs against the plan's 60, so the fast and slow sweeps run at typical only so far. The CPU-time rows are printed and gate nothing, since CPU time moves by a quarter from run to run. CI took 24 minutes on 8 cores. Listed.
    * - S1
      - The slow range was signed off with its own trim code, but the chip has one FT code for both ranges.
        Capacitance on C0 that does not scale by four leaves the slow period about 0.75% short.

@@ -58,22 +58,23 @@ it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I'
 | R1, divider TC | `benches/frontend_tc.py`, typical, TC 0 and 15 | slope +60.7 and -60.2 ppm/K, best code 8 |
 | R7, start level | `benches/lock.sp` from EN, no initial condition | VCTRL 0.447 V against VSTART 0.449 V at the first integration (typ) |
 | R8, bridge levels | `benches/drivers_supply.py`, typical, 1.08 and 1.32 V | on -699 ps/V, off -710 ps/V, window -10.6 ps/V: unmet, see `signoff/pending` |
-| R9, CPU time | cpu_s of every command bench, table below | unmet for the loop benches |
+| R9, CPU time | cpu_s of every command bench, table below | unmet for the loop and slow benches |
 
 ### CPU time
 
-| Bench | CPU per run | Runs in CI |
-|---|---|---|
-| loop (trim table, then about 15 µs of loop) | 690 to 746 s | 3 corners |
-| whole-loop transient, scaled to 30 µs | 956 to 1008 s | (plan: 60 s) |
-| fast (TC search, trim, 9 loop points) | 2844 s | typical |
-| slow (fast-range trim, 9 slow-range points) | 4042 s | typical |
-| lock (12 µs deck) | about 460 s, from a hand run at 38.6 CPU s/µs (the deck prints no CPU time) | 3 corners |
-| trim | 123 to 189 s | 3 corners |
-| mismatch, one sample | 17 s | 30 samples |
-| jitter | 56 to 66 s | 3 corners |
-| drivers (R8) | 151 s | typical |
+| Bench | CPU per run | Bound (printed, gates nothing) | Runs in CI |
+|---|---|---|---|
+| loop (trim table, then about 15 µs of loop) | 633 to 708 s | 600 s | 3 corners |
+| whole-loop transient, scaled to 30 µs | 892 to 934 s | 60 s (the plan's) | 3 corners |
+| fast (TC search, trim, 9 loop points) | 2335 s | 2400 s | typical |
+| slow (fast-range trim, 9 slow-range points) | 3354 s | 2400 s | typical |
+| lock (12 µs deck) | about 460 s, from a run outside CI at 38.6 CPU s/µs (the deck prints no CPU time) | | 3 corners |
+| trim | 122 to 192 s | 300 s | 3 corners |
+| mismatch, one sample | 14 s | 60 s | 30 samples |
+| jitter | 49 to 58 s | 120 s | 3 corners |
+| drivers (R8) | 116 s | 400 s | typical |
 
-CI (`.ci/run` on a clean clone) took 1935 s of wall time on 8 cores, 32 minutes, of which the signoff
-run is nearly all. The fast and slow sweeps are not run at the slow and fast corners yet: at this cost
-they would add about 4 CPU hours.
+CPU time moves by about a quarter from run to run with the machine's load (the fast bench took 2844 s
+and 2335 s in two CI runs). CI (`.ci/run` on a clean clone) took 1449 s of wall time on 8 cores, 24
+minutes, of which the signoff run is nearly all. The fast and slow sweeps are not run at the slow and
+fast corners yet: at this cost they would add about 3 CPU hours.
