@@ -64,17 +64,18 @@ it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I'
 
 | Bench | CPU per run | Bound (printed, gates nothing) | Runs in CI |
 |---|---|---|---|
-| loop (trim table, then about 15 µs of loop) | 633 to 708 s | 600 s | 3 corners |
-| whole-loop transient, scaled to 30 µs | 892 to 934 s | 60 s (the plan's) | 3 corners |
-| fast (TC search, trim, 9 loop points) | 2335 s | 2400 s | typical |
-| slow (fast-range trim, 9 slow-range points) | 3354 s | 2400 s | typical |
+| loop (trim table, then about 15 µs of loop) | 579 to 708 s | 600 s | 3 corners |
+| whole-loop transient, scaled to 30 µs | 749 to 934 s | 60 s (the plan's) | 3 corners |
+| fast (TC search, trim, 9 loop points) | 2335 to 2509 s | 2400 s | typical |
+| slow (fast-range trim, 9 slow-range points) | 3354 to 3722 s | 2400 s | typical |
 | lock (12 µs deck) | about 460 s, from a run outside CI at 38.6 CPU s/µs (the deck prints no CPU time) | | 3 corners |
-| trim | 122 to 192 s | 300 s | 3 corners |
-| mismatch, one sample | 14 s | 60 s | 30 samples |
-| jitter | 49 to 58 s | 120 s | 3 corners |
-| drivers (R8) | 116 s | 400 s | typical |
+| trim | 113 to 192 s | 300 s | 3 corners |
+| mismatch, one sample | 14 to 18 s | 60 s | 30 samples |
+| jitter | 49 to 63 s | 120 s | 3 corners |
+| drivers (R8) | 116 to 152 s | 400 s | typical |
 
-CPU time moves by about a quarter from run to run with the machine's load (the fast bench took 2844 s
-and 2335 s in two CI runs). CI (`.ci/run` on a clean clone) took 1449 s of wall time on 8 cores, 24
-minutes, of which the signoff run is nearly all. The fast and slow sweeps are not run at the slow and
+The CPU times span the last two CI runs of 2026-12-21. CPU time moves by up to a quarter from run to
+run with the machine's load (the fast bench took 2844, 2335 and 2509 s in three runs). CI (`.ci/run` on
+a clean clone) took 1449 and 1467 s of wall time on 8 cores, about 24 minutes, of which the signoff run
+is nearly all. The fast and slow sweeps are not run at the slow and
 fast corners yet: at this cost they would add about 3 CPU hours.
