@@ -53,15 +53,10 @@ def test_step_finds_the_worst_in_either_order():
     assert trim.step_pct(falling) == pytest.approx((table[101] - falling[100]) / falling[100] * 100)
 
 
-def test_nearest_and_bracket():
+def test_nearest_code():
     table = trim.build_table(*linear_runs())
-    target = table[0x123] + 0.3 * FINE_STEP
-    assert trim.nearest_code(table, target) == 0x123
-    below, above = trim.bracket(table, target)
-    assert table[below] <= target <= table[above]
-    assert below == 0x123 and above == 0x124
-    with pytest.raises(ValueError):
-        trim.bracket(table, 2 * table[-1])
+    assert trim.nearest_code(table, table[0x123] + 0.3 * FINE_STEP) == 0x123
+    assert trim.nearest_code(table, table[0x123] + 0.7 * FINE_STEP) == 0x124
 
 
 def test_missing_or_bad_periods_raise():

@@ -181,9 +181,3 @@ def lock_period(ctx, code=0x800, tc=8, range_bit=0, vdd=None, temp=None, crossin
     window_ns = crossing * 1e9 / scale
     second = measure(ctx, [code], tc, range_bit, f"held_{label}", vdd, temp, window_ns)[code]
     return second["heldperiod"]
-
-
-def lock_offset(ctx, code=0x800, tc=8, range_bit=0, vdd=None, temp=None):
-    """Crossing period minus the lock period, in seconds."""
-    crossing = periods(ctx, [code], tc, range_bit, None, vdd, temp)[code]
-    return crossing - lock_period(ctx, code, tc, range_bit, vdd, temp, crossing)

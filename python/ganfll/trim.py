@@ -65,17 +65,6 @@ def nearest_code(table, target):
     return min(range(CODES), key=lambda code: (abs(table[code] - target), code))
 
 
-def bracket(table, target):
-    """The code just below and the code just above the target period."""
-    check_table(table)
-    below = [code for code in range(CODES) if table[code] <= target]
-    above = [code for code in range(CODES) if table[code] >= target]
-    if not below or not above:
-        raise ValueError(f"target {target} is outside the trim range {min(table)} .. {max(table)}")
-    return (max(below, key=lambda code: (table[code], -code)),
-            min(above, key=lambda code: (table[code], code)))
-
-
 def simulate(ctx, tc=8, range_bit=0):
     """Trim table of lock periods at the context's corner, with the figures the trim bench prints.
 
