@@ -16,7 +16,7 @@ from ganfll import jitter, measure, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
 T_INT = PERIOD / 2
-C_INT = 2.0e-12  # the integrator's 36.5 um square cmim
+C_INT = 1.25e-12  # the integrator's 28.9 um square cmim
 
 INTEGRATOR = """
 .option itl1=500 rshunt=1e12

@@ -63,8 +63,8 @@ xfolm1 FD FD VDD VDD sg13_lv_pmos w=1u l=2u
 xfolm2 DUMMY FD VDD VDD sg13_lv_pmos w=1u l=2u
 xfolt FS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u
 
-* integrating capacitor, 2.0 pF for Gm*T_int/C_INT of about 0.4
-xcint VCTRL VSS cap_cmim w=36.5u l=36.5u
+* integrating capacitor, 1.25 pF for a loop gain of about 0.9 per update
+xcint VCTRL VSS cap_cmim w=28.9u l=28.9u
 
 * start clamp, settles C_INT in well under 0.5 us
 xclampn VCTRL CLAMP VSTART VSS sg13_lv_nmos w=0.5u l=0.13u
