@@ -1,4 +1,4 @@
-# ganfll: build the phase-generator model, run the main job, run the tests
+# ganfll: set up, build the phase-generator model, run the main job, run the tests
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -7,9 +7,13 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 COSIM := build/cosim/ganfll_phasegen.so
 
-.PHONY: all cosim lock test signoff clean
+.PHONY: all setup cosim lock temperature-curve test clean
 
 all: cosim
+
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 cosim: $(COSIM)
 
@@ -21,10 +25,15 @@ $(COSIM): rtl/ganfll_phasegen.sv
 	test -f $(COSIM)
 
 # main job: the whole loop locked and trimmed at the typical corner
-lock: cosim
+lock: setup cosim
 	$(PYTHON) benches/loop.py --corner typ
 
-test: cosim
+# the transistor temperature curve in 5 C steps at three corners, about an hour on eight cores
+temperature-curve: setup cosim
+	$(PYTHON) benches/temperature_curve.py
+	$(PYTHON) doc/plots.py temperature doc/temperature_curve.csv
+
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ganfll.toml
 

@@ -1,11 +1,18 @@
-ganfll lock from an enable step with no initial condition
+ganfll lock from an enable step with no initial condition, then a small trim step
 * The codes are mid-scale and the typical TC code: lock is judged against the loop's own final frequency.
+* Once locked, FT4 is set at the start of a reset phase, 16 fine steps (about 0.5%), and the loop gain
+* comes from the small-signal settling that follows.
 .param ft=2048 tc=8 range_bit=0 t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
-.tran 0.5n 12u uic
+.csparam supply={vdd}
+.tran 0.5n 10u 0 0.5n uic
 .control
-save v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart)
+save v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4) v(xdut.lrst)
+stop when time > 7u when v(xdut.lrst) > 0.5
 run
-wrdata lock.txt v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart)
+delete all
+alter vft4 dc = $&supply
+resume
+wrdata lock.txt v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4)
 .endc
 .end

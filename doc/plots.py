@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a lock run's waveform (benches/lock.sp writes lock.txt)."""
+"""Datasheet plots: the lock transient from benches/lock.sp's waveform, and the temperature curve from
+benches/temperature_curve.py's CSV."""
 
 import argparse
 import sys
@@ -36,11 +37,43 @@ def lock_plot(waveform, vdd, title, output):
     figure.savefig(output)
 
 
+def temperature_plot(table, output):
+    """Frequency error against temperature, a line for each corner; failed points are marked on the axis."""
+    lines = [line for line in table.read_text().splitlines() if line and not line.startswith("#")]
+    header, rows = lines[0].split(","), [line.split(",", 6) for line in lines[1:]]
+    column = {name: index for index, name in enumerate(header)}
+    source = [line[2:] for line in table.read_text().splitlines() if line.startswith("#")][:2]
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner in dict.fromkeys(row[column["corner"]] for row in rows):
+        mine = [row for row in rows if row[column["corner"]] == corner]
+        done = [row for row in mine if row[column["error_pct"]]]
+        failed = [row for row in mine if not row[column["error_pct"]]]
+        label = f"{corner} (TC {mine[0][column['tc']]}, FT {mine[0][column['code']]})"
+        line, = axes.plot([float(row[column["temp_c"]]) for row in done],
+                          [float(row[column["error_pct"]]) for row in done], marker=".", linewidth=1, label=label)
+        if failed:
+            axes.plot([float(row[column["temp_c"]]) for row in failed], [0.0] * len(failed), "x",
+                      color=line.get_color(), label=f"{corner}: run failed")
+    for bound in (-0.8, 0.8):
+        axes.axhline(bound, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("frequency error (%)")
+    axes.set_title("\n".join(source), fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveform", type=Path)
+    parser.add_argument("kind", choices=["lock", "temperature"])
+    parser.add_argument("input", type=Path, help="lock.txt of benches/lock.sp, or the temperature CSV")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--title", default="ganfll lock from EN, schematic, typical corner")
-    parser.add_argument("--output", type=Path, default=Path(__file__).parent / "lock.png")
+    parser.add_argument("--output", type=Path)
     args = parser.parse_args()
-    lock_plot(args.waveform, args.vdd, args.title, args.output)
+    if args.kind == "lock":
+        lock_plot(args.input, args.vdd, args.title, args.output or Path(__file__).parent / "lock.png")
+    else:
+        temperature_plot(args.input, args.output or Path(__file__).parent / "temperature_curve.png")

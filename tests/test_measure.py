@@ -69,15 +69,34 @@ def test_lock_time_fails_when_still_moving():
         measure.lock_time(ends, freqs, start=0.0)
 
 
-@pytest.mark.parametrize("gain", [0.3, 0.6, 1.4])
+@pytest.mark.parametrize("gain", [0.3, 0.6, 0.9, 1.0, 1.2, 1.4])
 def test_loop_gain_of_a_known_settling(gain):
     _, freqs = settling(gain)
-    assert measure.loop_gain(freqs, 10e6) == pytest.approx(gain, rel=1e-6)
+    assert measure.loop_gain(freqs / 10e6 - 1.0) == pytest.approx(gain, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.9, 1.2])
+def test_loop_gain_near_one_after_a_slew(gain):
+    # a slew-limited start well above the linear region, then the settling steps
+    errors = [0.30, 0.20, 0.10] + list(0.03 * (1.0 - gain) ** np.arange(8))
+    assert measure.loop_gain(errors) == pytest.approx(gain, rel=1e-6)
+
+
+def test_loop_gain_of_one_step_into_the_numerical_floor():
+    # from -1% to +0.03%: L = 1.03, and the floor after it does not count
+    errors = [-0.01, 3e-4, 2e-5, -3e-5, 1e-5]
+    assert measure.loop_gain(errors) == pytest.approx(1.03, abs=0.005)
 
 
 def test_loop_gain_needs_a_settling_region():
     with pytest.raises(MeasurementError):
-        measure.loop_gain(np.full(20, 10e6), 10e6)
+        measure.loop_gain(np.zeros(20))
+    with pytest.raises(MeasurementError):
+        measure.loop_gain([0.2, 0.1])
+    with pytest.raises(MeasurementError):
+        measure.loop_gain([0.01, float("nan"), 0.001])
+    with pytest.raises(MeasurementError):
+        measure.loop_gain([0.01])
 
 
 def test_supply_sensitivity_is_the_worst_slope_in_either_order():

@@ -3,12 +3,13 @@
 import os
 from concurrent.futures import ProcessPoolExecutor
 
-from . import loop, measure, spice
+from . import frontend, loop, measure, spice, trim
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
+TC_CODES = (0, 15)
 
 
 def jobs():
@@ -16,24 +17,59 @@ def jobs():
     return max(1, int(os.environ.get("GANFLL_JOBS", (os.cpu_count() or 2) // 2 + 1)))
 
 
+def best_tc(ctx):
+    """TC code whose mid-scale lock period has zero end-point slope from -40 to 125 C at the corner."""
+    slopes = {}
+    for tc in TC_CODES:
+        cold, hot = (frontend.lock_period(ctx, trim.MID, tc, 0, TRIM_VDD, temp) for temp in (-40.0, 125.0))
+        slopes[tc] = (hot - cold) / 165.0
+    if slopes[0] == slopes[15]:
+        raise ValueError("the TC code does not move the slope")
+    return min(15, max(0, round(-slopes[0] * 15 / (slopes[15] - slopes[0]))))
+
+
+def user_trim(ctx):
+    """The user's trim at 27 C and 1.2 V: TC from the front end over temperature, then FT from the trim
+    table and one trimmed loop run in the fast range. Returns the TC code and the trimmed run."""
+    tc = best_tc(ctx)
+    table, _ = trim.simulate(ctx, tc=tc, range_bit=0)
+    code = trim.nearest_code(table, 1.0 / loop.TARGET_HZ)
+    trimmed, _, _ = loop.trimmed(ctx, "trim", lambda c: table[c], code, tc, 0, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    return tc, trimmed
+
+
 def _point(args):
-    ctx, name, code, tc, range_bit, vdd, temp = args
+    ctx, name, code, tc, range_bit, vdd, temp, keep_going = args
     ctx = spice.Context(ctx.header, ctx.netlist, ctx.workdir / name, ctx.vdd, ctx.temp, ctx.corner, ctx.seed)
-    result = loop.run(ctx, name, code, tc, range_bit, vdd=vdd, temp=temp)
+    try:
+        result = loop.run(ctx, name, code, tc, range_bit, vdd=vdd, temp=temp)
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        if not keep_going:
+            raise
+        result = {"failed": str(error)}
     return result, ctx.cpu_s
 
 
-def sweep(ctx, code, tc, range_bit, skip=()):
-    """Loop runs at every temperature and supply not in skip, in parallel; returns {(temp, vdd): result}."""
-    points = [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES if (temp, vdd) not in skip]
-    tasks = [(ctx, f"{'slow' if range_bit else 'fast'}_{int(temp)}c_{int(round(vdd * 100))}", code, tc,
-              range_bit, vdd, temp) for temp, vdd in points]
+def point_name(range_bit, temp, vdd):
+    return f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c_{int(round(vdd * 100))}"
+
+
+def sweep(ctx, code, tc, range_bit, points, keep_going=False):
+    """Loop runs at the (temp, vdd) points, in parallel; returns {(temp, vdd): result}.
+
+    With keep_going a failed point gives {"failed": reason} instead of stopping the sweep."""
+    tasks = [(ctx, point_name(range_bit, temp, vdd), code, tc, range_bit, vdd, temp, keep_going)
+             for temp, vdd in points]
     results = {}
     with ProcessPoolExecutor(max_workers=jobs()) as pool:
-        for (temp, vdd), (result, cpu) in zip(points, pool.map(_point, tasks)):
-            results[(temp, vdd)] = result
+        for point, (result, cpu) in zip(points, pool.map(_point, tasks)):
+            results[point] = result
             ctx.cpu_s += cpu
     return results
+
+
+def grid(skip=()):
+    return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES if (temp, vdd) not in skip]
 
 
 def summary(results):

@@ -6,8 +6,11 @@ from . import measure, spice
 
 TARGET_HZ = 10e6
 TARGET_SLOW_HZ = 2.5e6
-UPDATES_MEASURED = 8
+UPDATES_MEASURED = 3
+UPDATES_TO_LOCK = 12
+UPDATES_EXTRA = 2
 SETTLED_SPREAD = 5e-4
+SETTLE_AFTER_CODE = 6
 WAVES = "v(clk) v(xdut.ldis) v(xdut.vctrl)"
 
 
@@ -19,18 +22,24 @@ def update_s(range_bit):
     return 4.0 / target_hz(range_bit)
 
 
+def step_limit_s(range_bit):
+    """Largest time step: 1 ns in the fast range moved the locked period by about 0.01% against
+    0.5 ns, where 2 ns moved it 0.03% and left 0.05 ns of numerical jitter on each period."""
+    return 4e-9 if range_bit else 1e-9
+
+
 def deck(ft, tc, range_bit, t_stop_s):
     """The chip from its pins; the run is stopped and resumed from the session."""
     return f"""
 .param ft={ft} tc={tc} range_bit={range_bit} t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
 .options method=gear reltol=1e-4 xtrtol=7
-.tran {1e-9 if range_bit else 0.5e-9} {t_stop_s} uic
+.tran {step_limit_s(range_bit)} {t_stop_s} 0 {step_limit_s(range_bit)} uic
 """
 
 
 def figures(path, vdd, range_bit=0, after_s=0.0):
-    """Frequency over the last eight updates and VCTRL there; fails if they are not settled."""
+    """Frequency over the last three updates and VCTRL there; fails if they are not settled."""
     time, (clock, discharge, vctrl) = measure.load_wrdata(path, 3)
     level = vdd / 2
     update_end, update_freq = measure.update_frequencies(measure.rising_edges(time, discharge, level))
@@ -38,7 +47,7 @@ def figures(path, vdd, range_bit=0, after_s=0.0):
     update_end, update_freq = update_end[keep], update_freq[keep]
     last = update_freq[-UPDATES_MEASURED:]
     if last.size < UPDATES_MEASURED:
-        raise measure.MeasurementError("fewer than eight updates to measure")
+        raise measure.MeasurementError(f"fewer than {UPDATES_MEASURED} updates to measure")
     if np.ptp(last) / np.mean(last) > SETTLED_SPREAD:
         raise measure.MeasurementError("the loop has not settled in the measured updates")
     edges = measure.rising_edges(time, clock, level)
@@ -51,7 +60,7 @@ def figures(path, vdd, range_bit=0, after_s=0.0):
 
 
 def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
-    """Run on in steps of eight updates until the last eight are settled, up to limit_s."""
+    """Run on in steps of two updates until the last three are settled, up to limit_s."""
     path = session.ctx.workdir / f"{name}.txt"
     while True:
         session.send(f"stop when time > {stop_s}", "resume" if session.started else "run",
@@ -62,7 +71,7 @@ def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
         except measure.MeasurementError as error:
             if stop_s >= limit_s or "not settled" not in str(error):
                 raise
-        stop_s += UPDATES_MEASURED * update_s(range_bit)
+        stop_s += UPDATES_EXTRA * update_s(range_bit)
 
 
 def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s):
@@ -73,11 +82,12 @@ def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s):
 
 
 def first_stop_s(range_bit):
-    """Enable at 0.5 us, start-up and lock, then the eight measured updates."""
-    return 0.5e-6 + 20 * update_s(range_bit)
+    """Enable at 0.5 us, then the bias start, the 16-period clamp, three or four updates to settle and
+    the three measured updates."""
+    return 0.5e-6 + UPDATES_TO_LOCK * update_s(range_bit)
 
 
-def run(ctx, name, ft, tc, range_bit=0, vdd=None, temp=None, limit_updates=60):
+def run(ctx, name, ft, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
     """One loop run at a code, supply and temperature, measured once settled."""
     vdd_run = ctx.vdd if vdd is None else vdd
     limit = 0.5e-6 + limit_updates * update_s(range_bit)
@@ -94,20 +104,20 @@ def code_bits(code, vdd):
     return [f"alter vft{k} dc = {vdd * ((code >> k) & 1)}" for k in range(12)]
 
 
-def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, temp=None, limit_updates=60):
+def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
     """Lock at the table's code, then move to the code that the loop's measured offset points to.
 
     The front-end table and the loop differ by a small offset (the integrator, the real drivers and
     the sampling switches). The first run measures it, and the second code is the one nearest the
     target with that offset, or the first code's neighbour toward the target when they agree. It is
     applied by stopping the run and changing the trim sources, so the loop starts from the VCTRL it
-    had locked to and needs only eight updates to settle before eight are measured. Returns the run
+    had locked to and needs only three updates to settle before three are measured. Returns the run
     nearer the target and both runs."""
     vdd_run = ctx.vdd if vdd is None else vdd
     period = update_s(range_bit) / 4
     limit = 0.5e-6 + limit_updates * update_s(range_bit)
     cpu_before = ctx.cpu_s
-    session = open_session(ctx, name, first_code, tc, range_bit, vdd, temp, limit + 4 * UPDATES_MEASURED * 4 * period)
+    session = open_session(ctx, name, first_code, tc, range_bit, vdd, temp, limit + 2 * SETTLE_AFTER_CODE * 4 * period)
     try:
         first = settled(session, f"{name}_first", vdd_run, range_bit, first_stop_s(range_bit), limit)
         offset = 1.0 / first["freq_hz"] - period_of_code(first_code)
@@ -118,8 +128,8 @@ def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, te
         session.send(*code_bits(second_code, vdd_run))
         switched = first["end_s"]
         second = settled(session, f"{name}_second", vdd_run, range_bit,
-                         switched + 2 * UPDATES_MEASURED * update_s(range_bit),
-                         switched + 4 * UPDATES_MEASURED * update_s(range_bit), after_s=switched)
+                         switched + SETTLE_AFTER_CODE * update_s(range_bit),
+                         switched + 2 * SETTLE_AFTER_CODE * update_s(range_bit), after_s=switched)
     finally:
         session.close()
     first["code"], second["code"] = first_code, second_code

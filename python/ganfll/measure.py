@@ -87,19 +87,23 @@ def lock_time(update_end, update_freq, start, tolerance=1e-3, final_updates=8):
     return locked_at - start, final
 
 
-def loop_gain(update_freq, final, low=2e-4, high=2e-2):
-    """Sampled-loop gain per update, L = 1 - e[n+1]/e[n], over the linear settling region.
+def loop_gain(errors, low=1e-3, high=5e-2):
+    """Sampled-loop gain per update, L = 1 - r, where the frequency error settles as e[n+1] = r·e[n].
 
-    Only pairs whose relative errors both lie between low and high are used, to keep out the
-    slew-limited start and the quantisation floor at the end. The median ratio is taken."""
-    error = np.asarray(update_freq, dtype=float) / final - 1.0
-    ratios = []
-    for previous, following in zip(error[:-1], error[1:]):
-        if low <= abs(previous) <= high and low <= abs(following) <= high:
-            ratios.append(following / previous)
-    if len(ratios) < 2:
-        raise MeasurementError("fewer than two settling steps in the linear region")
-    return 1.0 - float(np.median(ratios))
+    errors: the relative frequency error of each update, each taken where VCTRL stands still between two
+    integrations. Steps that start from an error between low and high in magnitude are used, which keeps
+    out the slew-limited start and the numerical floor, and r is their least-squares ratio through zero.
+    The error after a step may lie under the floor, so a loop near L = 1, whose error falls tenfold or
+    more in one update, is measured from its first step, and the sign of r shows an overshoot (L > 1)."""
+    error = np.asarray(errors, dtype=float)
+    if error.size < 2 or not np.all(np.isfinite(error)):
+        raise MeasurementError("need at least two finite update errors")
+    before, after = error[:-1], error[1:]
+    used = (np.abs(before) >= low) & (np.abs(before) <= high)
+    if not np.any(used):
+        raise MeasurementError("no settling step starts in the linear region")
+    ratio = float(np.sum(before[used] * after[used]) / np.sum(before[used] ** 2))
+    return 1.0 - ratio
 
 
 def supply_sensitivity_ppm_per_v(points):

@@ -51,6 +51,24 @@ ratio through the front end's slope at lock (4.10 V/µs). The jitter figure is a
 of the integrator, the sampled nodes and the VCO's V-to-I; the ring's own switching devices are not in
 it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I's current noise.
 
+## Running it
+
+Two commands do all of the set-up on a fresh machine and run the design. The first installs the Python
+packages, builds the phase generator's co-simulation model, trims the whole loop at the typical corner and
+prints the locked frequency (`freq_mhz`). The second runs the unit tests and then signs off every
+configuration in `signoff/`.
+
+```
+make lock
+make test
+```
+
+The project needs, besides the packages in `requirements.txt`, what the machine image carries: ngspice 45
+with Verilator (for d_cosim), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout and Magic for the front end's
+layout, and `signoff`, the sign-off command. The last line that `signoff run` prints is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`. `.ci/run` runs `make test` on a clean clone and prints the run's wall and CPU time.
+
 ### Design review runs
 
 | Case | Run | Result |
