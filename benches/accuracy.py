@@ -19,6 +19,7 @@ def main():
     range_bit = 1 if args.range == "slow" else 0
 
     tc, trimmed = accuracy.user_trim(ctx)
+    print(f"trim_cpu_s = {ctx.cpu_s:.1f}")
     print(f"tc = {tc}")
     print(f"code = {trimmed['code']}")
     print(f"trim_error_pct = {trimmed['error_pct']:.5f}")
@@ -30,8 +31,11 @@ def main():
         results[trim_point] = trimmed
     errors, worst, supply = accuracy.summary(results)
     for (temp, vdd), error in sorted(errors.items()):
-        print(f"error_{accuracy.point_name(range_bit, temp, vdd).split('_', 1)[1]}_pct = {error:.5f}")
+        label = accuracy.point_name(range_bit, temp, vdd).split("_", 1)[1]
+        print(f"error_{label}_pct = {error:.5f}")
         print(f"error_pct = {error:.5f}")
+        if "cpu_s" in results[(temp, vdd)]:
+            print(f"cpu_{label}_s = {results[(temp, vdd)]['cpu_s']:.1f}")
     print(f"worst_error_pct = {worst:.5f}")
     print(f"supply_ppm_per_v = {supply:.1f}")
     print(f"cpu_s = {ctx.cpu_s:.1f}")

@@ -79,6 +79,21 @@ Whole loop
   released; VCTRL now comes from a quiet source at the replica's level.
 * A deck that measured at {vdd/2} inside .control failed, because braces are not expanded there. The
   level is passed in with .csparam.
+* With C_INT at 2.0 pF the loop gain per update was 0.45 to 0.67, which took about ten updates to settle
+  and made every whole-loop run long. C_INT is 1.25 pF now. The small-signal gain from the lock bench at
+  the mid-scale code is 0.94 (typical), 1.12 (slow) and 0.63 (fast). The fast corner runs at 12.2 MHz on
+  that code, and the gain goes with the square of the period, so trimmed to 10 MHz it is about 0.94 there.
+* At a gain near 1 the error fell from -1% to the numerical floor in one update, and the loop-gain measure
+  (ratios of consecutive update errors, both between 2e-4 and 2e-2) found nothing. The frequency of a whole
+  update also mixes the VCTRL levels before and after its integration. The lock bench now steps FT4 at the
+  start of a reset once locked, about 0.5%, and the gain comes from the three still periods before each
+  integration, as a least-squares ratio through zero that takes the step into the floor too.
+* The first integration after the clamp's release is slew-limited, and at the fast corner the next one moved
+  VCTRL the wrong way (-5.2%, then +1.0% and +1.8%). The settling from a large error is therefore not used
+  for the loop gain.
+* A 2 ns step limit left 0.05 ns of numerical jitter on every VCO period and moved the locked period by
+  about 0.03% against 0.5 ns (typical corner, 14 periods). 1 ns gave 0.027 ns and 0.01% for 17% less CPU
+  time than 0.5 ns, so loop runs use 1 ns (4 ns in the slow range) and the lock bench 0.5 ns.
 
 Front end
 ---------

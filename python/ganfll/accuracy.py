@@ -47,6 +47,7 @@ def _point(args):
         if not keep_going:
             raise
         result = {"failed": str(error)}
+    result["cpu_s"] = ctx.cpu_s
     return result, ctx.cpu_s
 
 
