@@ -7,7 +7,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 COSIM := build/cosim/ganfll_phasegen.so
 
-.PHONY: all cosim lock test signoff clean
+.PHONY: all cosim lock crossings test signoff clean
 
 all: cosim
 
@@ -23,6 +23,10 @@ $(COSIM): rtl/ganfll_phasegen.sv
 # main job: the whole loop locked and trimmed at the typical corner
 lock: cosim
 	$(PYTHON) benches/loop.py --corner typ
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

@@ -31,5 +31,7 @@ if final < 100n
   let start = 10
 end
 echo "start_us = $&start"
+let current_ua = final * 1e6
+echo "current_ua = $&current_ua"
 .endc
 .end

@@ -16,6 +16,10 @@ Bias
   pull-up, so the kick never released. The sense device is now a full copy of M1.
 * The current spread was +60% at the fast corner with an rppd resistor alone. Most of the resistor is now
   rsil, whose +3100 ppm/K cancels much of the PTAT rise. The spread is now -20% and +33% of typical.
+* The current was still +33% of typical at the fast corner, against the budget of 30%, because a
+  quarter of the core resistor was rppd. The rppd segment is now a 928 um rsil segment of the same
+  resistance, and ``benches/bias.sp`` prints the current: 0.93 uA at typical, -15% at the slow corner
+  and +26% at the fast corner.
 
 Integrator
 ----------
@@ -30,6 +34,21 @@ Integrator
   carried more current. The sink bias leg now scales with RNG.
 * The gain bench printed empty figures. The vector lived in the previous dc plot, so each figure is now
   printed right after it is computed.
+* The two cascode boosts had 37 to 41 degrees of phase margin at every corner. Each boost loop
+  crossed unity at 40 to 55 MHz, close to the pole of its folding node. ``benches/stability.py``
+  found this with Tian's probe in the gate of each boost device. A 25 fF cmim on each boost output
+  (xcng1, xcng2) now sets the dominant pole, which gives 63 degrees or more with unity at 7 to
+  11 MHz, three times the integrator's own 2 MHz.
+* At the slow corner the gain fell below 70 dB under about 0.45 V of VCTRL, because the boost's Vgs
+  held the folding nodes at 0.36 V, and at the fast corner the gain was 65.5 dB where the loop
+  locked at 1.08 V (0.288 V, design review R14). The boost device is 0.6u/4u now, which has more
+  gain at 125 C and puts the folding nodes at 0.33 V at the slow corner, and the VCO locks higher
+  (see VCO). The gain where the loop locks is now 70.6 dB or more at every corner.
+* The operating point of the integrator failed at the slow corner with Newton, gmin and source
+  stepping, and ngspice fell back to a transient operating point that failed now and then.
+  Source stepping works with rshunt=1e12 (1 pA/V on every node, far below the output
+  conductance), but only from a fresh start. The stability bench therefore resets the circuit
+  before every analysis and sets its sources again.
 
 VCO
 ---
@@ -45,6 +64,16 @@ VCO
 * The maximum frequency was 32 MHz with a linear V-to-I. A PMOS limiter biased from IBIAS in series with the
   V-to-I mirror holds it to 21 MHz at the fast corner.
 * Kvco was 24 MHz/V with 380 kohm of degeneration; 230 kohm gives 29 to 33 MHz/V.
+* At ff, 125 C and 1.08 V the VCO reached 10 MHz at 0.288 V of VCTRL, below the 0.3 V low end of
+  the integrator's range. The V-to-I device and its replica are 8 um long now instead of 4 um,
+  which adds about 40 mV of Vgs at -40 C and 75 mV at 125 C, where it is needed. The lock level now
+  spans 0.361 to 0.642 V over the corners at 1.08 and 1.32 V, and Kvco fell by about 10% to 24 to
+  31 MHz/V. The loop gain that the lock bench measures at typical did not move (0.408 against
+  0.409).
+* The start level puts the VCO 33% fast at ff, 125 C and 1.08 V, against 30%. The replica current
+  follows the bias current, which is highest at the fast corner, while the ring needs the least
+  current there (bcs capacitors) and needs current in proportion to VDD. Listed in
+  signoff/pending. It moves only the level from which the loop slews, which the lock row judges.
 
 Drivers
 -------
@@ -112,3 +141,93 @@ Front end
 * The half-width dummy of the plan left -3110 ppm/V on the lock period with the bench's 0.1 ns edges, and
   no dummy left +2950 ppm/V. A quarter-width dummy gives -710 ppm/V. This is to be rechecked with the
   real drivers at every corner.
+* C0 rose 0.58 mV while held and fell 0.20 mV before the discharge at ff, 125 C, 1.32 V, against
+  0.1 mV (``benches/droop.py``). A copy of the front end with a 0 V source in series with every
+  transistor terminal on c0 and on the nodes coupled to it gave the currents at code 0x800. While
+  held, the reset PMOS leaks 5.9 nA into c0 and the fine-bank switches and the fine precharge
+  leak 8.4 nA into f, of which cser passes about 0.56. Before the discharge, the slow-range copies'
+  bottom plate (sfix) loses 3.4 nA through xmsr, pre and the off precharge PMOS of the on coarse
+  bit (xmcr5) into its grounded plate, and f loses 6.8 nA into the off fine caps. These are
+  subthreshold currents of lv transistors at Vgs = 0, and for the reset PMOS they are nearly
+  proportional to W/L at L of 0.3 um and more, so a longer device does not help. In a scratch copy
+  with the fine switches at L = 0.3 um (same W/L) and the bank's precharge switches (xmpre, xmcr,
+  xmscr, xmsr) at L = 1 um, the droop bench gave +0.51 mV held and -0.12 mV before at 1.32 V. With
+  the reset PMOS also narrowed to 2u/0.3u it gave +0.42 and -0.11 mV, but that device then settles
+  C0 at the largest code to only 0.03% in half a period at the slow corner, so the reset phase
+  would have to grow. The 0.1 mV budget needs less than 2.7 nA on c0 over the 75 ns hold, while
+  the reset PMOS alone leaks 3.7 nA at 2 um, so the budget is out of reach with lv switches at the
+  present reset time. The front end is not changed here. Listed in signoff/pending.
+
+Runs at the crossings
+---------------------
+
+Each block bench was run once outside CI with ``make crossings`` (``benches/crossings.py``), on the
+schematic, at the crossings of the specification's ranges. The integrator, stability, VCO and droop
+benches run 1.08 and 1.32 V themselves and print the worse case, so the slow corner's row covers
+ss at -40 C with 1.32 V, and the fast corner's row covers ff at 125 C with 1.08 V. The bias deck ran
+at the supplies given. The typical corner is from ``signoff sim`` for comparison. Figures outside
+their row are marked with an asterisk and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 15 9 13 9 8 8 14
+
+   * - Process, passives, temperature
+     - Bias start, current
+     - Phase margin: follower, boost 1, boost 2 (deg)
+     - Gain at lock (dB)
+     - VCTRL at lock, 1.08 / 1.32 V
+     - Kvco (MHz/V)
+     - f at VCTRL = VDD (MHz)
+     - Start level
+     - C0 held, before (mV)
+   * - tt, typical, 27 C (1.2 V)
+     - 0.10 us, 0.931 uA
+     - 69.5, 65.7, 66.1
+     - 80.5
+     - 0.470 / 0.544 V
+     - 27.7 to 31.3
+     - 19.7
+     - -11.1%
+     - +0.029, -0.004
+   * - ss, wcs, -40 C (1.08 and 1.32 V)
+     - 0.16 us, 0.794 uA; 0.15 us, 0.815 uA
+     - 71.0, 68.8, 68.1
+     - 70.8
+     - 0.615 / 0.642 V
+     - 28.0 to 28.1
+     - 14.1
+     - -26.9%
+     - +0.017, -0.001
+   * - ff, bcs, 125 C (1.08 and 1.32 V)
+     - 0.45 us, 1.120 uA; 0.38 us, 1.174 uA
+     - 77.5, 63.2, 63.1
+     - 70.6
+     - 0.361 / 0.449 V
+     - 23.9 to 26.8
+     - 24.5
+     - +32.9% *
+     - +0.576 *, -0.196 *
+   * - ff, wcs, 125 C (bias at 1.32 V)
+     - 0.37 us, 0.896 uA
+     - 77.9, 67.8, 66.9
+     - 70.2
+     - 0.479 / 0.579 V
+     - 20.7 to 24.4
+     - 16.1
+     - -26.9%
+     - +0.277 *, -0.151 *
+   * - ss, bcs, -40 C (bias at 1.08 V)
+     - 0.13 us, 1.079 uA
+     - 68.6, 65.3, 63.4
+     - 72.2
+     - 0.511 / 0.537 V
+     - 33.7 to 34.3
+     - 21.6
+     - +21.7%
+     - +0.033, -0.002
+
+No block stopped working at a crossing. Before the changes noted above, the fast corner's VCO locked
+at 0.288 V at 1.08 V with 65.5 dB of integrator gain there, and the boosts had 37 to 41 degrees.
+The whole loop was not run at the crossings here. At ff with wcs passives Kvco (20.7 MHz/V) and the
+integrator's gain (70.2 dB) sit just above their limits of 20.6 MHz/V and 70 dB.

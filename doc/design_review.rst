@@ -25,7 +25,7 @@ bench was simulated in this project, and the result column gives what it printed
      - The discharge switch leaks the held sample at 125 °C (1 to 6% of frequency).
      - fails fast_error, slow_error
      - Small T-switch with its midpoint pulled high while off, on-resistance balanced against R2's path.
-     - The front end's droop measure (``python/ganfll/frontend.py``), run outside CI at ff, 125 °C: 0.58 mV while held and 0.20 mV before the discharge at 1.32 V, 0.56 and 0.16 mV at 1.08 V, against 0.1 mV. Unmet, listed. Not yet a row.
+     - ``benches/droop.py`` at every corner in signoff/ganfll.toml (frontend_droop_held, frontend_droop_before). Run at ff, 125 °C: C0 rises 0.58 mV while held and falls 0.20 mV before the discharge at 1.32 V, 0.56 and 0.16 mV at 1.08 V, against 0.1 mV. Unmet, listed. The leaking devices and a proposed fix are in doc/design_notes.rst.
    * - R3
      - The overlap charge of the discharge switch puts a fixed 1.8 to 4 mV on C0, -3700 to -8400 ppm/V.
      - fails supply_sensitivity_fast
@@ -63,6 +63,16 @@ bench was simulated in this project, and the result column gives what it printed
      - Trim code from the table, the loop at that code and its neighbour, the neighbour started from the
        locked VCTRL, short faults, cpu_s printed by every command bench.
      - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs 890 to 1010 CPU s for 30 µs against the plan's 60, so the fast and slow sweeps run at typical only so far. The CPU-time rows are printed and gate nothing, since CPU time moves by a quarter from run to run. CI took 24 minutes on 8 cores. Listed.
+   * - R13
+     - The integrator's dummy follower and its two cascode boosts are feedback loops with no stability run.
+     - fails the specification's stability requirement
+     - A 25 fF capacitor on each boost output; the boosts had 37 to 41 degrees of phase margin without it.
+     - ``benches/stability.py`` at every corner (follower_phase_margin, boost1_phase_margin, boost2_phase_margin), Tian's probe at the lock VCTRL, 1.08 and 1.32 V, both ranges, output gated either way. Run: at least 69.5, 65.7 and 66.1 degrees at typical, 71.0, 68.8 and 68.1 slow, 77.5, 63.2 and 63.1 fast.
+   * - R14
+     - At ff, bcs, 125 °C and 1.08 V the loop locks with VCTRL at 0.286 V, below the integrator's range.
+     - margin
+     - The VCO's V-to-I device is twice as long, so the loop locks higher, and the boost device is 0.6u/4u.
+     - ``benches/integrator.py`` (integrator_gain_at_lock) and ``benches/vco.py`` (vco_lock_above_low_end) at every corner. Run: the loop locks at 0.361 V there with 70.6 dB of gain (65.5 dB at 0.288 V before). The integrator keeps 70 dB only above about 0.34 V, listed.
    * - S1
      - The slow range was signed off with its own trim code, but the chip has one FT code for both ranges.
        Capacitance on C0 that does not scale by four leaves the slow period about 0.75% short.

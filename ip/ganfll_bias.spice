@@ -20,9 +20,10 @@ xm3 PC PC VDD VDD sg13_lv_pmos w=2u l=4u
 xm4 NB PC VDD VDD sg13_lv_pmos w=2u l=4u
 
 * core resistor
-* Most of it is rsil, whose +3100 ppm/K cancels much of the PTAT rise, so the current stays
-* within about -20% and +35% of typical over the corners. Plain rppd would give +60% at the fast corner.
-xr1 SRC R1 VSS rppd w=1u l=50u b=0
+* All of it is rsil, whose +3100 ppm/K cancels most of the PTAT rise, so the current stays within
+* -15% and +26% of typical over the corners. Plain rppd would give +60% at the fast corner, and a
+* quarter of rppd in the mix gave +33%.
+xr1 SRC R1 VSS rsil w=0.5u l=928u b=0
 xr2 R1 R2 VSS rsil w=0.5u l=650u b=0
 xr3 R2 R3 VSS rsil w=0.5u l=650u b=0
 xr4 R3 R4 VSS rsil w=0.5u l=650u b=0

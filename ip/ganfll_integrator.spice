@@ -31,11 +31,17 @@ xpcas2 OUT PCAS T2 VDD sg13_lv_pmos w=2u l=1u
 * cascode boost
 * The lv NMOS loses about 20% of its current per 0.4 V even at L = 10 um, which limits a plain
 * cascode to about 50 dB. A one-transistor boost on each side regulates F1 and F2 and gives 70 dB.
-* Its Vgs also sets F1 and F2 (0.17 V fast, 0.36 V slow corner), which is the low limit of VCTRL.
-xboost1 NG1 F1 VSS VSS sg13_lv_nmos w=0.3u l=2u
-xboost2 NG2 F2 VSS VSS sg13_lv_nmos w=0.3u l=2u
+* Its Vgs also sets F1 and F2 (0.17 V fast, 0.33 V slow corner), which is the low limit of VCTRL.
+* L = 4 um rather than 2 um gives the boost more gain at 125 C and a lower Vgs at -40 C.
+xboost1 NG1 F1 VSS VSS sg13_lv_nmos w=0.6u l=4u
+xboost2 NG2 F2 VSS VSS sg13_lv_nmos w=0.6u l=4u
 xbload1 NG1 IBIAS VDD VDD sg13_lv_pmos w=0.5u l=8u
 xbload2 NG2 IBIAS VDD VDD sg13_lv_pmos w=0.5u l=8u
+* Without them each boost loop crossed unity near the pole of its folding node, with 37 to 41
+* degrees of phase margin. 25 fF on the boost output gives 63 degrees or more, and the boost
+* still crosses unity at three times the integrator's 2 MHz.
+xcng1 NG1 VSS cap_cmim w=4.1u l=4.1u
+xcng2 NG2 VSS cap_cmim w=4.1u l=4.1u
 
 * top mirror
 xtop1 T1 X1 VDD VDD sg13_lv_pmos w=2u l=4u

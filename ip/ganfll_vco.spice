@@ -8,8 +8,8 @@ xd1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xmf NB IBIAS VDD VDD sg13_lv_pmos w=0.2u l=2u ng=1      $ floor 0.2 uA, runs the ring at VCTRL = 0
 
 * V-to-I
-xmv PV VCTRL SV VSS sg13_lv_nmos w=0.5u l=4u ng=1       $ long and narrow for a small Vgs spread over corners
-xrs SV VSS VSS rppd w=0.5u l=450u b=0                   $ 230 kohm, Kvco about 34 MHz/V at typical
+xmv PV VCTRL SV VSS sg13_lv_nmos w=0.5u l=8u ng=1       $ its Vgs lifts the lock level above 0.35 V at ff, 125 C, 1.08 V
+xrs SV VSS VSS rppd w=0.5u l=450u b=0                   $ 230 kohm, Kvco about 30 MHz/V at typical
 xd2 PV PV LIM VDD sg13_lv_pmos w=1u l=2u ng=1
 xmp NB PV LIM VDD sg13_lv_pmos w=1u l=2u ng=1
 
@@ -56,7 +56,7 @@ xn5 CKO R4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * start level replica
 * Three V-to-I units at the nominal 0.44 uA each, which cuts the output resistance to a third for C_INT.
 xmr1 VSTART IBIAS VDD VDD sg13_lv_pmos w=1.32u l=2u ng=1
-xmr VSTART VSTART SR VSS sg13_lv_nmos w=1.5u l=4u ng=3
+xmr VSTART VSTART SR VSS sg13_lv_nmos w=1.5u l=8u ng=3
 xrr SR VSS VSS rppd w=1.5u l=450u b=0
 
 .ends ganfll_vco

@@ -27,6 +27,12 @@ class SimulationError(RuntimeError):
 def corner_header(name, vdd=None, temp=None, mismatch=False):
     """Model header of one of the project's corners, for runs outside signoff."""
     process, passive, corner_vdd, corner_temp = CORNERS[name]
+    return point_header(name, process, passive, corner_vdd if vdd is None else vdd,
+                        corner_temp if temp is None else temp, mismatch)
+
+
+def point_header(name, process, passive, vdd, temp, mismatch=False):
+    """Model header of any process and passive corner at a supply and temperature."""
     suffix = "_mismatch" if mismatch else ""
     lines = [
         f"* {name}",
@@ -36,8 +42,8 @@ def corner_header(name, vdd=None, temp=None, mismatch=False):
         f".lib {MODELS}/cornerCAP.lib cap_{passive}{suffix}",
         f".lib {MODELS}/cornerHBT.lib hbt_{'typ' if passive == 'typ' else passive}",
         f".lib {MODELS}/cornerDIO.lib dio_tt",
-        f".temp {corner_temp if temp is None else temp}",
-        f".param vdd={corner_vdd if vdd is None else vdd}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
 
