@@ -7,7 +7,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 COSIM := build/cosim/ganfll_phasegen.so
 
-.PHONY: all setup cosim lock temperature-curve test clean
+.PHONY: all setup cosim lock temperature-curve crossings test clean
 
 all: cosim
 
@@ -32,6 +32,10 @@ lock: setup cosim
 temperature-curve: setup cosim
 	$(PYTHON) benches/temperature_curve.py
 	$(PYTHON) doc/plots.py temperature doc/temperature_curve.csv
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
