@@ -52,6 +52,17 @@ Drivers
 * DIS/DISB skew was 650 ps, because the DISB transmission gate had its gate and source swapped. It was
   reconnected.
 * DIS fell 28 ps later than it rose at 1.2 V. Wider PMOS in stages 1 and 3 bring the difference to 3 ps.
+* With the first discharge flip-flop the window moved +25 ps/V against the VCO period at typical and
+  +40 ps/V at slow. The slave's transmission gate got its NMOS gate one clock inverter after its
+  PMOS gate, so DIS rose one inverter delay late and that delay scales with VDD. Narrowing the master's
+  pull-up balanced it for a sharp clock only. With the VCO's own 0.5 ns clock edge the window still
+  moved 6 ps/V at typical. The flip-flop now squares the clock with two inverters and takes both
+  phases of its gates from one node, one through an inverter and one through an always-on
+  transmission gate, so both halves of each gate open together. The master's NMOS (0.3 um) sets the
+  remaining balance, which holds within 1 ps/V for clock edges from 0.2 to 1.5 ns.
+* The window figure moved 1 to 3 ps/V with the time steps at reltol 1e-4, and single windows spread by
+  1 ps. The drivers bench runs at reltol 1e-5 and trtol 1 (xtrtol in a co-simulated run), where the
+  windows of one run agree within 0.05 ps.
 
 Whole loop
 ----------
@@ -72,7 +83,13 @@ Whole loop
   5 ps/V. The path from the VCO edge to the switch gate is the level restore, the clock buffers, the
   bridges (a fixed 0.3 ns) and the driver chain, and its CMOS delays scale with VDD. The window between
   the two instants moves -10.6 ps/V (-106 ppm/V of the period), which is what reaches the frequency.
-  Listed as unmet.
+  The instants cannot be held and their rows were dropped (design review R12). The window now comes
+  from the discharge flip-flop in the drivers and moves -3.1 to +0.8 ps/V over the corners.
+* The front-end table lacked the real drivers, and the loop locked 0.27% below it. With the switches
+  driven through ganfll_drivers and its flip-flop, the table's lock period at 0x800 and TC 8 moved
+  from 100.006 to 100.278 ns (+0.272%) at typical. The lock bench at that code ended at 9.9741 MHz
+  (100.260 ns), 0.018% above the table. The same front end now gives T_slow / T_fast = 3.9915 at
+  0x800 (3.9997 with the bench inverters), because the drivers add the same 0.27 ns to both ranges.
 * The jitter estimate is about 2840 ppm at typical against the 500 ppm stretch row. The VCO's V-to-I
   runs at about 1 uA, and its current noise, averaged over one period, dominates. An earlier version of
   the estimate also counted the start-level replica's noise, which is not in the loop once the clamp is
@@ -112,3 +129,9 @@ Front end
 * The half-width dummy of the plan left -3110 ppm/V on the lock period with the bench's 0.1 ns edges, and
   no dummy left +2950 ppm/V. A quarter-width dummy gives -710 ppm/V. This is to be rechecked with the
   real drivers at every corner.
+* Driven through ganfll_drivers, the front end found no operating point for some codes (0x01a and 0x038
+  at typical, TC 15 at -40 C), with NaN on c0 after every gmin and source step. The benches now hold
+  the flip-flop's latches and the gate lines at their levels with the reset on (.ic), give C0 VDD
+  as a first guess, skip the direct solve and step gmin by 3. A start from all nodes at 0 (uic)
+  was tried and dropped: the off fine plates then start far from where they settle, and at the
+  fast corner the fine span grew so that trim_step read 0.118% instead of 0.052%.

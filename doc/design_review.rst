@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and got only the
 requirements and the plan. They worked concrete cases by hand and from the kit's model files, and the plan
-was changed where a case held. A second reading of the plan and the specification added cases S1 to S4.
+was changed where a case held. A second reading of the plan and the specification added cases S1 to S4,
+and the review of the first transistor cut added R12.
 This table keeps each finding, what was done about it and the run that covers it. "Run" means the named
 bench was simulated in this project, and the result column gives what it printed.
 
@@ -35,7 +36,7 @@ bench was simulated in this project, and the result column gives what it printed
      - Slow discharge gate edges make the window grow with VDD, about +7000 ppm/V.
      - fails supply_sensitivity_fast
      - Discharge gate edges of 0.15 ns or faster; on-resistances balanced as Ron2/R2 = (Ron0/R0)/k.
-     - ``benches/drivers_edges.sp``, run outside CI at every corner at 1.08 and 1.32 V: DIS edges 31 to 78 ps, tplh - tphl moving -4.2 ps/V at typical and -13.8 ps/V at slow. fast.supply_ppm_per_v as for R3.
+     - ``benches/drivers_supply.py`` (rows discharge_edges and driver_edges), with the VCO, bias, logic and drivers loaded by the front end, at 1.08 and 1.32 V. Run at every corner outside CI: the slowest DIS or DISB edge is 76.7 ps (typical), 78.8 ps (slow) and 67.7 ps (fast), and the slowest other driver edge 281, 370 and 231 ps. fast.supply_ppm_per_v as for R3.
    * - R5
      - Six coarse bits of 0.7% cannot reach 10 MHz at the bcs passive corner.
      - fails lock_every_corner
@@ -55,14 +56,23 @@ bench was simulated in this project, and the result column gives what it printed
    * - R8
      - Bridges with fixed levels fake a supply term of about ±8300 ppm/V.
      - false figure
-     - Bridge levels from each point's VDD, thresholds at VDD/2, edges and delays of 0.1 ns.
-     - ``benches/drivers_supply.py`` at typical, 1.08 and 1.32 V. Run: turn-on -699 ps/V, turn-off -710 ps/V, window -10.6 ps/V. Unmet and listed: the instants follow the CMOS delays of the VCO's level restore, the clock buffers and the driver chain, which silicon has too.
+     - Bridge levels from each point's VDD, thresholds at VDD/2, edges and delays of 0.1 ns. Since S2 the
+       bridges no longer reach the window, which the discharge flip-flop takes from the VCO's edges.
+     - ``benches/drivers_supply.py`` (row discharge_window_supply), window less the VCO period at 1.08 and 1.32 V. Run at every corner outside CI: -1.47 ps/V (typical), +0.79 ps/V (slow) and -3.05 ps/V (fast), against 5 ps/V. The first run, through the bridges and before the flip-flop, gave -10.6 ps/V at typical. See R12 for the two instant rows.
    * - R9
      - CI time was understated and could pass the 120-minute limit.
      - margin
      - Trim code from the table, the loop at that code and its neighbour, the neighbour started from the
        locked VCTRL, short faults, cpu_s printed by every command bench.
      - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs 890 to 1010 CPU s for 30 µs against the plan's 60, so the fast and slow sweeps run at typical only so far. The CPU-time rows are printed and gate nothing, since CPU time moves by a quarter from run to run. CI took 24 minutes on 8 cores. Listed.
+   * - R12
+     - R8's run judged the on and off instants, which both follow the CMOS delay from the ring to the
+       switch (-699 and -710 ps/V at typical) and can never hold 5 ps/V. Only their difference, the
+       window, reaches the frequency.
+     - false figure
+     - The two instant rows (discharge_on_supply, discharge_off_supply) are dropped. The window row
+       stays at 5 ps/V and runs at every corner with the discharge flip-flop.
+     - ``benches/drivers_supply.py`` at every corner, as for R8. The instants now move -860 ps/V (typical) and are printed only.
    * - S1
      - The slow range was signed off with its own trim code, but the chip has one FT code for both ranges.
        Capacitance on C0 that does not scale by four leaves the slow period about 0.75% short.
@@ -74,9 +84,10 @@ bench was simulated in this project, and the result column gives what it printed
      - The rise/fall skew of the real phase logic changes the discharge window with VDD, up to
        1800 ppm/V, and no row sees it.
      - fails supply_sensitivity in silicon
-     - Still open: both discharge edges are to come from one transistor-level flip-flop in the drivers,
-       clocked by the VCO. Listed in signoff/pending.
-     - Not built yet. The drivers' own rise/fall difference is in R4's run.
+     - Both discharge edges come from one transistor D flip-flop in ganfll_drivers, clocked by the VCO's
+       rising edge. The phase generator supplies only D, from a falling-edge flip-flop, half a period
+       ahead of each edge. EN low sets the flip-flop, so DIS holds C0 at ground.
+     - ``benches/drivers_supply.py`` at every corner, as for R8. The front-end benches (trim, TC search, mismatch) drive the switches through the same drivers and flip-flop, clocked from a bench clock. Run: the trim table's lock period at 0x800 and TC 8 (typical) moved from 100.006 to 100.278 ns, and the lock bench at the same code (typical) ended at 9.9741 MHz, 0.018% above the table's 9.9722 MHz.
    * - S3
      - The fine bank behind a series capacitor is not additive, so single-bit runs hide a 0.2% jump at
        the coarse boundaries.

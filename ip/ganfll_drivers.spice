@@ -3,12 +3,58 @@
 .subckt ganfll_drivers VDD VSS EN LRST LDIS LSMP LINT LCLAMP LRNG CKI
 + ENA RSTB DIS DISB SMP SMPB INT INTB CLAMP CLAMPB RNG RNGB CLK CKL
 
+* discharge flip-flop
+* Both discharge edges are taken from rising CKI edges, so the window is one VCO period plus the
+* difference of the rise and fall delays to DIS. LDIS is only D, which changes half a period ahead.
+* EN low sets the flip-flop through both NOR gates, whatever the clock does. DIS then holds C0 at
+* ground through R0 while the reset PMOS and the divider are off, so nothing on C0 floats and
+* every start after EN begins from 0 V.
+xfck0p CK0 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1      $ small load on the VCO's output stage
+xfck0n CK0 CKI VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfcksp CKS CK0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1      $ squares the VCO's 0.5 ns edge
+xfcksn CKS CK0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfck1p CK1 CKS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xfck1n CK1 CKS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfck2p CKP CK1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xfck2n CKP CK1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* CKN comes from CK1 through an always-on gate with about the delay of the CKP inverter, so both
+* halves of each transmission gate switch together. With CKN one inverter after CKP, DIS rose an
+* inverter delay late and the window moved 25 ps/V.
+xfck3n CKN VDD CK1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfck3p CKN VSS CK1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* master, open while CKI is low
+xfm1n LDIS CKN MASTER VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfm1p LDIS CKP MASTER VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* The NOR drives the slave node through the slave gate at the clock edge. Its pull-down width sets
+* the balance of the DIS rise and fall delays: 0.3 um holds the window within 3 ps/V at each corner.
+xfm2pa MASTERP ENAN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xfm2pb MASTERB MASTER MASTERP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xfm2na MASTERB MASTER VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfm2nb MASTERB ENAN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xfm3p MASTERFB MASTERB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ keeper, weak
+xfm3n MASTERFB MASTERB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfm4n MASTERFB CKP MASTER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfm4p MASTERFB CKN MASTER VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* slave, open while CKI is high
+xfs1n MASTERB CKP SLAVE VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xfs1p MASTERB CKN SLAVE VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xfs2p Q SLAVE VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+xfs2n Q SLAVE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfs3pa SLAVEP ENAN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1       $ keeper, weak
+xfs3pb SLAVEFB Q SLAVEP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfs3na SLAVEFB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfs3nb SLAVEFB ENAN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfs4n SLAVEFB CKN SLAVE VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfs4p SLAVEFB CKP SLAVE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+
 * discharge gates
 * Both edges of DIS and DISB pass through the same chain. The DISB branch replaces one inverter
 * with an always-on transmission gate, so the two outputs cross mid-supply together and the
 * dummy turns off with the switch.
-xdis1p D1 LDIS VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
-xdis1n D1 LDIS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdis1p D1 Q VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1
+xdis1n D1 Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdis2p D2 D1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 xdis2n D2 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xdis3p D3 D2 VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=2

@@ -3,12 +3,14 @@
 // edge that starts h2 to the one that starts h4, is sampled in h5 and h6, and
 // the integrator output is gated onto C_INT in h6. A period counter runs on the
 // rising VCO edge, and the clock level splits each period into its two halves.
-// The VCTRL start clamp is released after 16 VCO periods, RANGE is taken at the
-// start of an update, and EN low resets everything.
+// The discharge output is only the D input of the transistor flip-flop in
+// ganfll_drivers, which takes both window edges from the VCO. The VCTRL start
+// clamp is released after 16 VCO periods, RANGE is taken at the start of an
+// update, and EN low resets everything.
 
 module ganfll_phasegen (
   input  logic [2:0] in,   // {range, en, clk}
-  output logic [6:0] out   // {rdy, clamp, range_q, integrate, sample, discharge, reset}
+  output logic [6:0] out   // {rdy, clamp, range_q, integrate, sample, discharge_next, reset}
 );
 
   localparam int ClampPeriods = 16;
@@ -57,13 +59,24 @@ module ganfll_phasegen (
     end
   end
 
+  // Discharge D, high from the falling edge that starts h1 to the one that
+  // starts h3. It changes half a period before each rising edge that the
+  // drivers' flip-flop takes it on.
+  logic discharge_next;
+
+  always_ff @(negedge clk or negedge en) begin
+    if (!en)
+      discharge_next <= 1'b0;
+    else
+      discharge_next <= (period == 2'd0);
+  end
+
   // half-period decode: the clock is high in the even half-periods
-  logic reset_phase, discharge_phase, sample_phase, integrate_phase;
+  logic reset_phase, sample_phase, integrate_phase;
   assign reset_phase     = en && (period == 2'd0) && clk;
-  assign discharge_phase = en && (period == 2'd1);
   assign sample_phase    = en && (((period == 2'd2) && !clk) || ((period == 2'd3) && clk));
   assign integrate_phase = en && (period == 2'd3) && clk && !clamp;
 
-  assign out = {ready, clamp, range_q, integrate_phase, sample_phase, discharge_phase, reset_phase};
+  assign out = {ready, clamp, range_q, integrate_phase, sample_phase, discharge_next, reset_phase};
 
 endmodule

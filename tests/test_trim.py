@@ -96,7 +96,7 @@ class FakeContext:
 
 
 def test_frontend_reads_each_code():
-    ctx = FakeContext({"period_000": 75e-9, "period_800": 101e-9})
+    ctx = FakeContext({"period_000": 75e-9, "period_800": 101e-9, "skew_000": 1e-12, "skew_800": -1e-12})
     result = frontend.periods(ctx, [0, 0x800])
     assert result == {0: 75e-9, 0x800: 101e-9}
     # FT11 is driven high for 0x800 only
@@ -105,11 +105,13 @@ def test_frontend_reads_each_code():
 
 def test_frontend_missing_or_bad_values_raise():
     with pytest.raises(spice.SimulationError):
-        frontend.periods(FakeContext({"period_000": 75e-9}), [0, 1])
+        frontend.periods(FakeContext({"period_000": 75e-9, "skew_000": 0.0, "skew_001": 0.0}), [0, 1])
     with pytest.raises(spice.SimulationError):
-        frontend.periods(FakeContext({"period_000": math.nan}), [0])
+        frontend.periods(FakeContext({"period_000": math.nan, "skew_000": 0.0}), [0])
     with pytest.raises(spice.SimulationError):
-        frontend.periods(FakeContext({"period_000": -5e-9}), [0])
+        frontend.periods(FakeContext({"period_000": -5e-9, "skew_000": 0.0}), [0])
+    with pytest.raises(spice.SimulationError):
+        frontend.periods(FakeContext({"period_000": 75e-9}), [0])
     with pytest.raises(ValueError):
         frontend.bits(4096, 12)
 

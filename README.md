@@ -57,7 +57,8 @@ it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I'
 |---|---|---|
 | R1, divider TC | `benches/frontend_tc.py`, typical, TC 0 and 15 | slope +60.7 and -60.2 ppm/K, best code 8 |
 | R7, start level | `benches/lock.sp` from EN, no initial condition | VCTRL 0.447 V against VSTART 0.449 V at the first integration (typ) |
-| R8, bridge levels | `benches/drivers_supply.py`, typical, 1.08 and 1.32 V | on -699 ps/V, off -710 ps/V, window -10.6 ps/V: unmet, see `signoff/pending` |
+| R8, R12, S2, discharge window | `benches/drivers_supply.py` with the discharge flip-flop, every corner, 1.08 and 1.32 V, run outside CI | window -1.47 ps/V (typical), +0.79 ps/V (slow), -3.05 ps/V (fast) against 5; DIS and DISB edges 68 to 79 ps |
+| R10, front-end table | `benches/trim.py` with the switches driven through ganfll_drivers, run outside CI | lock period at 0x800, TC 8, typical: 100.006 ns before, 100.278 ns after |
 | R9, CPU time | cpu_s of every command bench, table below | unmet for the loop and slow benches |
 
 ### CPU time
@@ -69,10 +70,10 @@ it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I'
 | fast (TC search, trim, 9 loop points) | 2335 to 2509 s | 2400 s | typical |
 | slow (fast-range trim, 9 slow-range points) | 3354 to 3722 s | 2400 s | typical |
 | lock (12 µs deck) | about 460 s, from a run outside CI at 38.6 CPU s/µs (the deck prints no CPU time) | | 3 corners |
-| trim | 113 to 192 s | 300 s | 3 corners |
-| mismatch, one sample | 14 to 18 s | 60 s | 30 samples |
+| trim | 113 to 192 s; with ganfll_drivers 124 to 191 s, outside CI | 300 s | 3 corners |
+| mismatch, one sample | 14 to 18 s; with ganfll_drivers 13 to 15 s, outside CI | 60 s | 30 samples |
 | jitter | 49 to 63 s | 120 s | 3 corners |
-| drivers (R8) | 116 to 152 s | 400 s | typical |
+| drivers (window and edges, loop open) | 168 to 225 s, outside CI | 400 s | 3 corners |
 
 The CPU times span the last two CI runs of 2026-12-21. CPU time moves by up to a quarter from run to
 run with the machine's load (the fast bench took 2844, 2335 and 2509 s in three runs). CI (`.ci/run` on
