@@ -80,11 +80,12 @@ aout [drdy dclamp drng dint dsmp ddis drst] [RDY LCLAMP LRNG LINT LSMP LDIS LRST
 .model ganfll_logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=0.1n t_fall=0.1n)
 xrdyload RDY 0 cparasitic c=5f
 
-* The window is a difference of two delays of about 0.3 ns and must be resolved to well under
-* 1 ps, so the truncation error is held tight here (xtrtol is the trtol of co-simulated runs).
-.options method=gear reltol=1e-5 xtrtol=1
 .tran 0.5n {t_stop_s} uic
 .control
+* The window is a difference of two delays of about 0.5 ns and must be resolved to well under
+* 1 ps, so the truncation error is held tight (xtrtol is the trtol of co-simulated runs). They
+* are set here because the header's .option wins over the deck's for the same key.
+option reltol=1e-5 xtrtol=1
 save {waves}
 run
 wrdata {wrdata} {waves}
