@@ -63,6 +63,9 @@ Drivers
 * The window figure moved 1 to 3 ps/V with the time steps at reltol 1e-4, and single windows spread by
   1 ps. The drivers bench runs at reltol 1e-5 and trtol 1 (xtrtol in a co-simulated run), where the
   windows of one run agree within 0.05 ps.
+* Under signoff the same bench read -0.49 ps/V with windows spread by 0.5 ps, because the header's
+  .option (reltol 1e-4, xtrtol 7) won over the deck's. The tolerances are now set with option in the
+  control section, and signoff's run gives -1.47 ps/V at typical, as the run outside it did.
 
 Whole loop
 ----------
