@@ -25,6 +25,8 @@ def main():
         print(f"{label}_code = {result['code']}")
         print(f"{label}_error_pct = {result['error_pct']:.5f}")
     print(f"table_error_pct = {measure.error_pct(1.0 / table[best['code']], loop.TARGET_HZ):.5f}")
+    # the loop's period against its own front-end table at the first code (design review R10)
+    print(f"table_offset_pct = {(1.0 / first['freq_hz'] / table[first['code']] - 1.0) * 100:.5f}")
     print(f"code = {best['code']}")
     print(f"freq_mhz = {best['freq_hz'] / 1e6:.6f}")
     print(f"vctrl_v = {best['vctrl_v']:.4f}")

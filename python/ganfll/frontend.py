@@ -52,12 +52,36 @@ def clock(vdd, scale, window_ns, cycles):
     return "pwl(" + " ".join(f"{time:.4f}n {level}" for time, level in points) + ")"
 
 
+def start_held(vdd, range_bit):
+    return [f".ic v(xdrv.q)=0 v(xdrv.slave)={vdd} v(xdrv.master)=0 v(xdrv.masterb)={vdd}",
+            f".ic v(DIS)=0 v(DISB)={vdd} v(RSTB)=0 v(SMP)=0 v(SMPB)={vdd} v(ENA)={vdd}"
+            f" v(RNG)={vdd * range_bit} v(RNGB)={vdd * (1 - range_bit)}",
+            f".nodeset v(xfe.c0)={vdd}"]
+
+
+def start_latches(vdd, range_bit):
+    return [f".ic v(xdrv.q)=0 v(xdrv.slave)={vdd} v(xdrv.master)=0 v(xdrv.masterb)={vdd}",
+            f".nodeset v(xfe.c0)={vdd}"]
+
+
+def start_free(vdd, range_bit):
+    return [f".nodeset v(xfe.c0)={vdd}"]
+
+
+# Ways to find the operating point, tried in turn. With the drivers in, the front end's operating
+# point fails with NaN on every node for some codes, supplies and temperatures, and no one way
+# served every case tried: holding the gate lines was needed at 0x01a and 0x040 at typical and at
+# TC 15 and -40 C, and broke it at 1.08 V and 27 C, where holding the latches alone served.
+START = (start_held, start_latches, start_free)
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "op failed")
+
+
 def printed_fields(crossing, held):
     held_fields = ["heldperiod", "tap", "tau", "droopbefore", "droopheld"] if held else []
     return held_fields + (["period"] if crossing else []) + ["skew"]
 
 
-def deck_body(vdd, codes, tc, range_bit, discharge_ns=DISCHARGE_NS, crossing=True, held=True):
+def deck_body(vdd, codes, tc, range_bit, discharge_ns=DISCHARGE_NS, crossing=True, held=True, start=0):
     """Netlist and control section that print the period, the held-sample period and droops for each code.
 
     discharge_ns is the fast-range discharge window, the period of the flip-flop's clock around
@@ -122,14 +146,9 @@ def deck_body(vdd, codes, tc, range_bit, discharge_ns=DISCHARGE_NS, crossing=Tru
     for pin in FT_PINS:
         lines += [f"v{pin.lower()} {pin.lower()}_source 0 0", f"r{pin.lower()} {pin.lower()}_source {pin} 1k"]
 
-    # The operating point has the reset on and the flip-flop cleared, as the clock's last rising
-    # edge leaves it. The latches and gate lines are held at those levels while it is found and
-    # C0 gets VDD as a first guess. Each of these was needed at some point (0x01a and 0x040 at
-    # typical, TC 15 at -40 C), where the operating point failed with NaN on C0.
-    lines += ["", f".ic v(xdrv.q)=0 v(xdrv.slave)={vdd} v(xdrv.master)=0 v(xdrv.masterb)={vdd}",
-              f".ic v(DIS)=0 v(DISB)={vdd} v(RSTB)=0 v(SMP)=0 v(SMPB)={vdd} v(ENA)={vdd}"
-              f" v(RNG)={vdd * range_bit} v(RNGB)={vdd * (1 - range_bit)}",
-              f".nodeset v(xfe.c0)={vdd}"]
+    # the operating point with the reset on and the flip-flop cleared, as the clock's last rising
+    # edge leaves it
+    lines += [""] + START[start](vdd, range_bit)
 
     # a crossing alone needs one cycle, cut short after the window
     last = (cycles - 1) * CYCLE_NS
@@ -193,7 +212,16 @@ def measure(ctx, codes, tc=8, range_bit=0, name=None, vdd=None, temp=None, disch
     crossing = discharge_ns is None
     window = DISCHARGE_NS if crossing else discharge_ns
     name = name or f"frontend_tc{tc}_range{range_bit}"
-    values = ctx.run(name, deck_body(supply, codes, tc, range_bit, window, crossing, held), vdd=vdd, temp=temp)
+    for start in range(len(START)):
+        try:
+            values = ctx.run(name, deck_body(supply, codes, tc, range_bit, window, crossing, held, start),
+                             vdd=vdd, temp=temp)
+            break
+        except spice.SimulationError:
+            log = ctx.workdir / f"{name}.log"
+            text = log.read_text() if log.is_file() else ""
+            if start == len(START) - 1 or not any(marker in text for marker in OPERATING_POINT_FAILED):
+                raise
     fields = printed_fields(crossing, held)
     longest = 1e-6 * (4 if range_bit else 1)
     result = {}
