@@ -1,0 +1,719 @@
+# Layout of the RC front end (ganfll_frontend), drawn from the kit's PCells with sizes read from the schematic
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(os.environ.get("GANFLL_ROOT", os.getcwd()))
+SCHEMATIC = ROOT / "ip" / "ganfll_frontend.spice"
+OUTPUT = Path(os.environ.get("GANFLL_LAYOUT", ROOT / "build" / "layout" / "ganfll_frontend.gds"))
+
+# SG13G2 layers
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = {level: (layer[0], 25) for level, layer in METAL.items()}
+PIN_PAD = (8, 2)
+
+# via and pad sizes with some room over the rules
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+PAD = {1: (0.30, 0.36), 2: (0.40, 0.40), 3: (0.40, 0.40), 4: (0.40, 0.40), 5: (1.0, 1.0), 6: (1.7, 1.7)}
+WIRE = 0.30
+LANE_WIDTH = 0.40
+TRACK_PITCH = 0.80
+POWER_WIDTH = 1.0
+DEVICE_GAP = 0.8
+TOP_WIDTH = 1.7
+
+
+# schematic
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
+
+
+def read_schematic(path):
+    """Ports and devices of the front end's subcircuit, sizes in um."""
+    joined = []
+    for line in path.read_text().splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports, devices, inside = [], {}, False
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "ganfll_frontend":
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            models = [i for i, word in enumerate(words) if word in MODELS]
+            if len(models) != 1:
+                raise SystemExit(f"cannot read the model of {words[0]}")
+            at = models[0]
+            parameters = {}
+            for word in words[at + 1:]:
+                key, value = word.split("=")
+                parameters[key] = float(value[:-1]) if value.endswith("u") else float(value)
+            devices[words[0].lower()] = (words[at], words[1:at], parameters)
+    if not devices or not ports:
+        raise SystemExit(f"no ganfll_frontend subcircuit in {path}")
+    return ports, devices
+
+
+PORTS, DEVICES = read_schematic(SCHEMATIC)
+
+
+def chain(prefix):
+    """Series units prefix1, prefix2 ... as (name, model, nodes, parameters), or one device."""
+    if prefix in DEVICES:
+        return [(prefix, *DEVICES[prefix])]
+    units = []
+    while f"{prefix}{len(units) + 1}" in DEVICES:
+        name = f"{prefix}{len(units) + 1}"
+        units.append((name, *DEVICES[name]))
+    if not units:
+        raise SystemExit(f"no device {prefix} or {prefix}1.. in the schematic")
+    for (_, _, nodes, _), (_, _, following, _) in zip(units, units[1:]):
+        if nodes[1] != following[0]:
+            raise SystemExit(f"{prefix}: units are not in series")
+    return units
+
+
+# drawing
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("ganfll_frontend")
+pcells = {}
+drawn = set()
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def um(value):
+    return f"{snap(value):.3f}u"
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", parameters)
+        if cell is None:
+            raise SystemExit(f"the kit has no PCell {name}")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def place(cell, x, y, mirror=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 0.0, mirror, snap(x), snap(y))))
+
+
+def boxes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    region.merge()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
+                  key=lambda b: (b.left, b.bottom))
+
+
+def via(x, y, lower, upper):
+    """Single vias from metal level lower up to upper, with a pad on every metal between."""
+    x, y = snap(x), snap(y)
+    for level in range(lower, upper + 1):
+        width, height = PAD[level]
+        box(METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for level in range(lower, upper):
+        half = VIA_SIZE[level] / 2
+        box(VIA[level], x - half, y - half, x + half, y + half)
+
+
+def hline(level, x0, x1, y, width=WIRE):
+    x0, x1 = sorted((x0, x1))
+    box(METAL[level], x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+
+def vline(level, x, y0, y1, width=WIRE):
+    y0, y1 = sorted((y0, y1))
+    box(METAL[level], x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
+
+
+def label(level, text, x, y):
+    top.shapes(layout.layer(*LABEL[level])).insert(db.DText(text, snap(x), snap(y)))
+
+
+class Pin:
+    """The top of a vertical stub (M2 from the device row, M4 from the capacitor array)."""
+
+    def __init__(self, net, x, y, level=2):
+        self.net, self.x, self.y, self.level = net, x, y, level
+
+
+# transistors
+
+def mos(name, x, base=0.0, mirror=False):
+    """One transistor with its gate, source and drain on M2 stubs, left edge at x, bottom at base.
+
+    The gate contact sits on a poly bar above the fingers. Sources go down to the lower M2 bar and
+    drains to the upper one, and both turn up beside the device. A mirrored device has its gate
+    at the bottom, so that its gate line stays out of the channel.
+    """
+    model, nodes, parameters = DEVICES[name]
+    drawn.add(name)
+    drain, gate, source, _ = nodes
+    kind = "nmos" if model.endswith("nmos") else "pmos"
+    cell = pcell(kind, w=um(parameters["w"]), l=um(parameters["l"]), ng=int(parameters.get("ng", 1)))
+    active = boxes(cell, ACTIV)[0]
+    strips = boxes(cell, METAL[1])
+    fingers = [b for b in boxes(cell, GATPOLY) if b.height() > active.height()]
+    left_x, right_x = active.left - 0.55, active.right + 0.55
+    x0 = snap(x - (left_x - 0.15))
+    sign = -1.0 if mirror else 1.0
+    origin = snap(base + (active.top + 3.0 if mirror else 1.2))
+
+    def y(local):
+        return origin + sign * local
+
+    def rect(layer, a, b, c, d):
+        box(layer, x0 + a, y(b), x0 + c, y(d))
+
+    place(cell, x0, origin, mirror)
+
+    # gate
+    bar = active.top + 0.30
+    gate_x = (min(f.left for f in fingers) + max(f.right for f in fingers)) / 2
+    for finger in fingers:
+        rect(GATPOLY, finger.left, finger.top - 0.01, finger.right, bar + 0.01)
+    rect(GATPOLY, min(min(f.left for f in fingers), gate_x - 0.18), bar,
+         max(max(f.right for f in fingers), gate_x + 0.18), bar + 0.36)
+    contact = bar + 0.18
+    rect(CONT, gate_x - 0.08, contact - 0.08, gate_x + 0.08, contact + 0.08)
+    rect(METAL[1], gate_x - 0.15, contact - 0.20, gate_x + 0.15, contact + 0.20)
+    via(x0 + gate_x, y(contact), 1, 2)
+    stub_top = contact + 0.55
+    rect(METAL[2], gate_x - 0.15, contact, gate_x + 0.15, stub_top)
+
+    # sources and drains
+    sources, drains = strips[0::2], strips[1::2]
+    for strip, reach, pad in [(s, 1.25, 1.05) for s in sources] + [(d, 0.50, 0.30) for d in drains]:
+        center = strip.center().x
+        rect(METAL[1], center - 0.08, active.bottom - reach, center + 0.08, strip.bottom + 0.01)
+        rect(METAL[1], center - 0.15, active.bottom - reach, center + 0.15, active.bottom - reach + 0.40)
+        via(x0 + center, y(active.bottom - pad), 1, 2)
+    rect(METAL[2], left_x - 0.15, active.bottom - 1.2, sources[-1].center().x + 0.15, active.bottom - 0.9)
+    rect(METAL[2], drains[0].center().x - 0.15, active.bottom - 0.45, right_x + 0.15, active.bottom - 0.15)
+    if mirror:
+        rect(METAL[2], right_x - 0.15, active.bottom - 1.2, right_x + 0.15, active.bottom - 0.15)
+        pins = [Pin(source, x0 + left_x, y(active.bottom - 1.05)), Pin(drain, x0 + right_x, y(active.bottom - 1.05)),
+                Pin(gate, x0 + gate_x, y(stub_top))]
+    else:
+        rect(METAL[2], left_x - 0.15, active.bottom - 1.2, left_x + 0.15, stub_top)
+        rect(METAL[2], right_x - 0.15, active.bottom - 0.45, right_x + 0.15, stub_top)
+        pins = [Pin(source, x0 + left_x, y(stub_top)), Pin(drain, x0 + right_x, y(stub_top)),
+                Pin(gate, x0 + gate_x, y(stub_top))]
+    well = None
+    if kind == "pmos":
+        well = db.DBox(x0 + active.left - 0.9, min(y(active.bottom - 1.4), y(bar + 0.5)),
+                       x0 + active.right + 0.9, max(y(active.bottom - 1.4), y(bar + 0.5)))
+    return pins, x0 + right_x + 0.15, well
+
+
+def tap(kind, x, base=0.0):
+    """A substrate (ptap1) or well (ntap1) tie on a stub to its supply."""
+    cell = pcell(kind, w="1u", l="1u")
+    x, base = snap(x), snap(base)
+    place(cell, x + 0.3, base + 1.2)
+    via(x + 0.8, base + 1.7, 1, 2)
+    net = "VSS" if kind == "ptap1" else "VDD"
+    well = db.DBox(x - 0.3, base, x + 1.9, base + 3.0) if kind == "ntap1" else None
+    return [Pin(net, x + 0.8, base + 1.7)], x + 1.6, well
+
+
+def entry_width(entry):
+    """Width that an entry of a device strip takes, without drawing it."""
+    if entry in ("ptap1", "ntap1"):
+        return 1.6
+    model, _, parameters = DEVICES[entry.lstrip("~")]
+    kind = "nmos" if model.endswith("nmos") else "pmos"
+    cell = pcell(kind, w=um(parameters["w"]), l=um(parameters["l"]), ng=int(parameters.get("ng", 1)))
+    return boxes(cell, ACTIV)[0].width() + 1.4
+
+
+# resistors
+
+def resistor_cell(model, length, segments=1):
+    common = dict(w="1u", l=um(length), NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing="2u")
+    return pcell("rppd", b=0, **common) if model == "rppd" else pcell("rsil", **common)
+
+
+def terminals(cell):
+    """The two free end pads of a serial resistor PCell, left one first."""
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL[1])))
+    metal.merge()
+    ends = []
+    for pad in boxes(cell, PIN_PAD):
+        point = pad.center().to_itype(layout.dbu)
+        piece = next(polygon for polygon in metal.each() if polygon.bbox().contains(point))
+        if piece.bbox().width() * layout.dbu < 1.5:
+            ends.append(pad)
+    if len(ends) != 2:
+        raise SystemExit(f"found {len(ends)} free ends on {cell.name}")
+    return sorted(ends, key=lambda b: b.left)
+
+
+RESISTOR_TOP = 4.5
+PIN_Y = RESISTOR_TOP + 1.2
+
+
+def resistor(prefix, x):
+    """A series chain as one PCell of serial segments, top at RESISTOR_TOP, both ends on M2 stubs."""
+    units = chain(prefix)
+    lengths = {parameters["l"] for _, _, _, parameters in units}
+    if len(lengths) != 1:
+        raise SystemExit(f"{prefix}: series units of unequal length")
+    drawn.update(name for name, *_ in units)
+    length = lengths.pop()
+    cell = resistor_cell(units[0][1], length, len(units))
+    x0 = snap(x + 1.1)
+    base = snap(RESISTOR_TOP - length)
+    place(cell, x0, base)
+    first, last = terminals(cell)
+    pins = []
+    for pad, net, side in ((first, units[0][2][0], -1), (last, units[-1][2][1], 1)):
+        px, py = x0 + pad.center().x, base + pad.center().y
+        via(px, py, 1, 2)
+        if pad.center().y > length / 2:
+            vline(2, px, py, PIN_Y)
+            pins.append(Pin(net, px, PIN_Y))
+        else:
+            side_x = px + side * 1.1
+            hline(2, px, side_x, py)
+            vline(2, side_x, py, PIN_Y)
+            pins.append(Pin(net, side_x, PIN_Y))
+    right = max(x0 + last.right + 1.2, max(p.x for p in pins) + 0.15)
+    return pins, right, None
+
+
+def divider(x):
+    """R1 and R2's rppd units in one row, interleaved about a common centroid, dummies at both ends.
+
+    Positions 1 to 23 hold the units, R2's at 4, 8, 12, 16 and 20. R1 runs from VDD at the top of
+    position 1 to the tap at the top of position 23, turning at alternate ends. Neighbours are
+    joined on M1, and a link over an R2 unit on M2 above (or below) the pads. R2 runs from the tap
+    at position 20 to d5 at the bottom of position 4, linked on M3.
+    """
+    upper, lower = chain("xr1u"), chain("xr2pu")
+    lengths = {parameters["l"] for _, _, _, parameters in upper + lower}
+    if len(lengths) != 1 or len(upper) != 18 or len(lower) != 5:
+        raise SystemExit("the divider row needs 18 R1 and 5 R2 units of one length")
+    drawn.update(name for name, *_ in upper + lower)
+    length = lengths.pop()
+    cell = resistor_cell("rppd", length)
+    low_pad, high_pad = sorted(boxes(cell, PIN_PAD), key=lambda b: b.bottom)
+    pitch = 2.0
+    x0 = snap(x + 2.3)
+    base = snap(RESISTOR_TOP - length)
+    low_y, high_y = base + low_pad.center().y, base + high_pad.center().y
+    positions = {"lower": [20, 16, 12, 8, 4]}
+    positions["upper"] = [p for p in range(1, 24) if p not in positions["lower"]]
+    center = lambda position: x0 + position * pitch + 0.5
+    for position in range(25):
+        place(cell, x0 + position * pitch, base)
+
+    # R1, alternating ends
+    chain_positions = positions["upper"]
+    for index, (a, b) in enumerate(zip(chain_positions, chain_positions[1:])):
+        end_y, offset = (low_y, -0.8) if index % 2 == 0 else (high_y, 0.8)
+        if b - a == 1:
+            box(METAL[1], center(a) - 0.48, end_y - 0.15, center(b) + 0.48, end_y + 0.15)
+        else:
+            for position in (a, b):
+                vline(1, center(position), end_y, end_y + offset)
+                via(center(position), end_y + offset, 1, 2)
+            hline(2, center(a), center(b), end_y + offset)
+
+    # R2 on M3
+    chain_positions = positions["lower"]
+    for index, (a, b) in enumerate(zip(chain_positions, chain_positions[1:])):
+        end_y = low_y if index % 2 == 0 else high_y
+        for position in (a, b):
+            via(center(position), end_y, 1, 3)
+        hline(3, center(a), center(b), end_y)
+
+    pins = []
+    # VDD and the tap at the top
+    via(center(1), high_y, 1, 2)
+    vline(2, center(1), high_y, PIN_Y)
+    pins.append(Pin("VDD", center(1), PIN_Y))
+    via(center(23), high_y, 1, 3)
+    via(center(20), high_y, 1, 3)
+    hline(3, center(20), center(23), high_y)
+    vline(2, center(23), high_y, PIN_Y)
+    pins.append(Pin("tap", center(23), PIN_Y))
+    # d5 leaves at the bottom of position 4, on M3 past the left dummy
+    d5_x = x0 - 1.5
+    via(center(4), low_y, 1, 3)
+    hline(3, d5_x, center(4), low_y)
+    via(d5_x, low_y, 2, 3)
+    vline(2, d5_x, low_y, PIN_Y)
+    pins.append(Pin("d5", d5_x, PIN_Y))
+    # dummies, both ends on VSS
+    for position in (0, 24):
+        via(center(position), low_y, 1, 2)
+        via(center(position), high_y, 1, 2)
+        vline(2, center(position), low_y, PIN_Y)
+        pins.append(Pin("VSS", center(position), PIN_Y))
+    return pins, x0 + 24 * pitch + 1.6, None
+
+
+# device strips and their channels
+
+def strip(entries, x, base=0.0):
+    """Devices and ties left to right from x, with one NWell over each run of PMOS and ntap1 ties."""
+    pins, wells, mirrored = [], [], []
+    for entry in entries:
+        if entry == "gap":
+            x += 2.0
+            continue
+        if entry in ("ptap1", "ntap1"):
+            found, right, well = tap(entry, x, base)
+        elif entry == "divider":
+            found, right, well = divider(x)
+        elif entry.startswith("~"):
+            found, right, well = mos(entry[1:], x, base, mirror=True)
+            mirrored.append(found)
+        elif entry.startswith("xr"):
+            found, right, well = resistor(entry, x)
+        else:
+            found, right, well = mos(entry, x, base)
+        pins += found
+        if well is not None:
+            wells.append(well)
+        x = right + DEVICE_GAP
+    merged = []
+    for well in wells:
+        if merged and well.left - merged[-1].right < 1.0:
+            merged[-1] = merged[-1] + well
+        else:
+            merged.append(well)
+    for well in merged:
+        box(NWELL, well.left, min(well.bottom, base), well.right, max(well.top, base + 3.0))
+    return pins, x - DEVICE_GAP, mirrored
+
+
+def lanes(order, bottom):
+    """Height of each lane of a channel, bottom up. Nets in one lane must not overlap in x."""
+    found, level = {}, bottom
+    for lane in order:
+        size = POWER_WIDTH if any(net in POWER for net in lane) else LANE_WIDTH
+        level += size / 2
+        for net in lane:
+            if net in found:
+                raise SystemExit(f"net {net} has two lanes in one channel")
+            found[net] = level
+        level += size / 2 + TRACK_PITCH - LANE_WIDTH
+    return found, level
+
+
+def route(pins, lane_y, reach_to=None):
+    """Stubs from below on M2 and from above on M4 onto their lanes, then one M3 track for each net."""
+    spans = {}
+    for pin in pins:
+        if pin.net not in lane_y:
+            raise SystemExit(f"no lane for net {pin.net}")
+        y = lane_y[pin.net]
+        if pin.level == 2:
+            vline(2, pin.x, pin.y, y)
+            via(pin.x, y, 2, 3)
+        else:
+            vline(4, pin.x, pin.y, y)
+            via(pin.x, y, 3, 4)
+        spans.setdefault(pin.net, []).append(pin.x)
+    for net, x in (reach_to or {}).items():
+        if net in lane_y:
+            spans.setdefault(net, []).append(x)
+            via(x, lane_y[net], 3, 4)
+    for net, xs in spans.items():
+        hline(3, min(xs), max(xs), lane_y[net], POWER_WIDTH if net in POWER else LANE_WIDTH)
+    unused = [net for net in lane_y if net not in spans]
+    if unused:
+        raise SystemExit("lanes with nothing on them: " + " ".join(unused))
+    return spans
+
+
+POWER = ("VSS", "VDD")
+
+
+# the row under the array: discharge, R0, reset, divider with its TC segments, sampling
+
+ROW = (
+    ["ptap1"] + [f"{kind}{bit}" for bit in (3, 2) for kind in ("xmtp", "xmts", "xmtn")] + ["ptap1"]
+    + [f"{kind}{bit}" for bit in (1, 0) for kind in ("xmtp", "xmts", "xmtn")] + ["xmen", "ptap1"]
+    + ["ntap1"] + [f"xmtpp{bit}" for bit in (3, 2, 1, 0)] + ["ntap1"]
+    + ["xrtp3", "xrts3u", "xrtp2", "xrts2u", "xrtp1", "xrts1u", "xrtp0", "xrts0u", "xr2su"]
+    + ["divider"]
+    + ["ntap1", "xmrst", "xmpre", "ntap1", "gap"]
+    + ["xr0u", "gap"]
+    + ["ptap1", "~xmdisdum", "~xmdis1", "~xmdis2", "ptap1", "ntap1", "~xmdismid", "ntap1"]
+    + ["ptap1", "xmstp", "xmstpd", "xmsmp", "xmsmpd", "ptap1"]
+)
+
+row_pins, row_right, mirrored_pins = strip(ROW, 0.0)
+
+# discharge gates leave at the bottom, away from c0 and the tap
+gate_lines = {}
+for pins in mirrored_pins:
+    gate = pins[2]
+    gate_lines.setdefault(gate.net, []).append(gate)
+    row_pins.remove(gate)
+for index, (net, gates) in enumerate(sorted(gate_lines.items())):
+    line_y = -1.0 - 1.0 * index
+    for gate in gates:
+        vline(2, gate.x, gate.y, line_y)
+        via(gate.x, line_y, 2, 3)
+    hline(3, min(g.x for g in gates) - 1.0, max(g.x for g in gates), line_y)
+    label(3, net, min(g.x for g in gates) - 0.9, line_y)
+
+# Supplies flank c0 and the tap, so no switched line runs beside them.
+CHANNEL = (
+    [["VSS"], ["ENA"], ["d0"], ["d1"], ["d2"], ["d3"], ["d4"], ["d5"]]
+    + [[f"TC{bit}"] for bit in range(4)] + [[f"tcb{bit}"] for bit in range(4)]
+    + [[f"tp{bit}"] for bit in range(4)] + [[f"ts{bit}"] for bit in range(4)]
+    + [["SMP"], ["SMPB"], ["SC0"], ["STAP"], ["RSTB"], ["pre"], ["dmid"], ["r0b"], ["VDD"], ["c0"], ["tap"]]
+)
+channel_y, channel_top = lanes(CHANNEL, max(pin.y for pin in row_pins) + 1.2)
+
+
+# capacitor array above the row
+
+C0_GAP = 2.2
+FINE_GAP = 2.6
+SLOT_GAP = 3.0
+
+
+def cap_size(name):
+    model, nodes, parameters = DEVICES[name]
+    if model != "cap_cmim":
+        raise SystemExit(f"{name} is not a cap_cmim")
+    return parameters["w"], parameters["l"], nodes
+
+
+def cap_pitch(name, shared_top):
+    w = cap_size(name)[0]
+    if shared_top:
+        return w + C0_GAP
+    return max(w, TOP_WIDTH) + FINE_GAP
+
+
+def switch_bit(kind, bit):
+    return [f"{kind}{bit}"]
+
+
+def coarse(bit):
+    """A coarse bit: copy, half, copy, half, copy over its eight switches."""
+    caps = [f"xsc{bit}a", f"xcc{bit}a", f"xsc{bit}b", f"xcc{bit}b", f"xsc{bit}c"]
+    switches = (["ptap1", f"xmc{bit}", f"xmcg{bit}", f"xmsc{bit}", f"xmscg{bit}", "ptap1",
+                 "ntap1", f"xmcp{bit}", f"xmcr{bit}", f"xmscp{bit}", f"xmscr{bit}", "ntap1"])
+    return caps, switches
+
+
+FIXED = (["xsfixa", "xcfixa", "xsfixb", "xcfixb", "xsfixc"],
+         ["ptap1", "xms", "xmsg", "ptap1", "ntap1", "xmsp", "xmsr", "ntap1"])
+FINE = ([f"xcf{bit}" for bit in range(6)] + ["xcfine", "xcsera", "xcserb"],
+        ["ptap1"] + [f"xmfin{bit}" for bit in range(6)] + ["ptap1", "ntap1"] + [f"xmfip{bit}" for bit in range(6)]
+        + ["ntap1"] + [f"xmf{bit}" for bit in range(6)] + ["xmfrst", "ntap1"])
+SLOW_FINE = ([f"xsf{bit}{copy}" for bit in range(6) for copy in "abc"] + [f"xsfine{copy}" for copy in "abc"]
+             + [f"xsser{copy}" for copy in "abc"],
+             ["ntap1"] + [f"xmsfb{bit}" for bit in range(6)] + ["xmsfg", "xmsfrst", "xmsf", "ntap1", "ptap1", "xmsfn", "ptap1"])
+
+ROWS = [
+    ([FIXED], True, [["VSS"], ["VDD"], ["RNG"], ["pre"], ["sm"], ["sfix"]]),
+    ([coarse(5)], True, [["VSS"], ["VDD"], ["RNG"], ["pre"], ["FT11"], ["cm5"], ["scm5"], ["cb5"], ["sb5"]]),
+    ([coarse(4), coarse(3)], True, [["VSS"], ["VDD"], ["RNG"], ["pre"], ["FT10"], ["FT9"], ["cm4", "cm3"],
+                                    ["scm4", "scm3"], ["cb4", "cb3"], ["sb4", "sb3"]]),
+    ([coarse(2), coarse(1), coarse(0)], True,
+     [["VSS"], ["VDD"], ["RNG"], ["pre"], ["FT8"], ["FT7"], ["FT6"], ["cm2", "cm1", "cm0"],
+      ["scm2", "scm1", "scm0"], ["cb2", "cb1", "cb0"], ["sb2", "sb1", "sb0"]]),
+    ([FINE], False, [["VSS"], ["VDD"], ["RSTB"]] + [[f"FT{bit}"] for bit in range(6)]
+     + [[f"ftb{bit}"] for bit in range(6)] + [[f"fc{bit}"] for bit in range(6)] + [["f"]]),
+    ([SLOW_FINE], False, [["VSS"], ["VDD"], ["RNGB"], ["RSTB"]] + [[f"ftb{bit}"] for bit in range(6)]
+     + [[f"sft{bit}"] for bit in range(6)] + [["fs"], ["sfm"], ["fs2"]]),
+]
+
+
+def slots(groups, shared_top):
+    """Left edge, width, switch width and cap width of each group of a row, from x = 0."""
+    found, x = [], 0.0
+    for caps, switches in groups:
+        devices = sum(entry_width(entry) for entry in switches) + DEVICE_GAP * (len(switches) - 1)
+        row = sum(cap_pitch(name, shared_top) for name in caps)
+        size = max(devices, row)
+        found.append((x, size, devices, row))
+        x += size + SLOT_GAP
+    return found, x - SLOT_GAP
+
+
+ARRAY_WIDTH = max(slots(groups, shared)[1] for groups, shared, _ in ROWS)
+c0_pins = [pin for pin in row_pins if pin.net == "c0"]
+SPINE_X = snap(min(pin.x for pin in c0_pins))
+ARRAY_LEFT = snap(SPINE_X - 4.0 - ARRAY_WIDTH)
+CORRIDOR = ["VSS", "VDD", "RSTB", "pre", "RNG", "RNGB"] + [f"FT{bit}" for bit in range(12)] \
+    + [f"ftb{bit}" for bit in range(6)]
+corridor_x = {net: ARRAY_LEFT - 8.0 - 0.8 * index for index, net in enumerate(CORRIDOR)}
+corridor_y = {}
+
+
+def array_row(groups, shared_top, order, bottom):
+    """One row of the array: switches, their channel, then the caps. Returns the row's top."""
+    found, row_width = slots(groups, shared_top)
+    start = ARRAY_LEFT + ARRAY_WIDTH - row_width
+    pins = []
+    for (caps, switches), (left, size, devices, _) in zip(groups, found):
+        found_pins, _, _ = strip(switches, start + left + (size - devices) / 2, bottom)
+        pins += found_pins
+    lane_y, channel_end = lanes(order, max(pin.y for pin in pins) + 1.2)
+
+    sizes = {name: cap_size(name) for caps, _ in groups for name in caps}
+    height = max(length for _, length, _ in sizes.values())
+    island_y = channel_end + 1.0
+    center_y = island_y + (0.0 if shared_top else 2.3) + 1.5 + height / 2
+    c0_caps = []
+    for (caps, _), (left, size, _, row) in zip(groups, found):
+        x = start + left + (size - row) / 2 + (0.0 if shared_top else max(0.0, TOP_WIDTH - cap_size(caps[0])[0]) / 2)
+        for name in caps:
+            w, length, (upper, lower) = sizes[name]
+            drawn.add(name)
+            x = snap(x)
+            mim_y = snap(center_y - length / 2)
+            place(pcell("cmim", w=um(w), l=um(length)), x, mim_y)
+            via(x - 0.3, mim_y - 0.3, 4, 5)
+            pins.append(Pin(lower, x - 0.3, mim_y - 0.3, level=4))
+            if upper == "c0":
+                c0_caps.append((x, mim_y, x + w, mim_y + length))
+            else:
+                # top plate down a TopMetal1 tab to an island below the bottom plate
+                middle = x + w / 2
+                cover = max(w + 0.04, TOP_WIDTH) / 2
+                box(METAL[6], middle - cover, mim_y - 0.1, middle + cover, mim_y + length + 0.1)
+                box(METAL[6], middle - TOP_WIDTH / 2, island_y, middle + TOP_WIDTH / 2, mim_y + length / 2)
+                via(middle, island_y, 4, 6)
+                pins.append(Pin(upper, middle, island_y, level=4))
+            x += cap_pitch(name, shared_top)
+    if c0_caps:
+        # the c0 caps of a row under one TopMetal1 sheet, with an arm out to the spine
+        right = max(c[2] for c in c0_caps) + 0.1
+        box(METAL[6], min(c[0] for c in c0_caps) - 0.1, min(c[1] for c in c0_caps) - 0.1,
+            right, max(c[3] for c in c0_caps) + 0.1)
+        box(METAL[6], right - 0.1, center_y - 1.0, SPINE_X + 1.5, center_y + 1.0)
+    route(pins, lane_y, {net: corridor_x[net] for net in lane_y if net in corridor_x})
+    for net, y in lane_y.items():
+        if net in corridor_x:
+            corridor_y.setdefault(net, []).append(y)
+    return center_y + height / 2 + 0.7
+
+
+ARRAY_BOTTOM = channel_top + 9.0
+bottom = ARRAY_BOTTOM
+for groups, shared_top, order in ROWS:
+    bottom = array_row(groups, shared_top, order, bottom) + 1.5
+array_top = bottom
+
+# c0 spine on TopMetal1, down to the row's channel on M4
+spine_bottom = ARRAY_BOTTOM - 3.5
+box(METAL[6], SPINE_X - 1.5, spine_bottom - 0.85, SPINE_X + 1.5, array_top - 2.0)
+via(SPINE_X, spine_bottom, 4, 6)
+row_pins.append(Pin("c0", SPINE_X, spine_bottom, level=4))
+
+# corridor of M4 lines beside the array; supplies, reset and pre go on down to the row's channel
+for net, x in corridor_x.items():
+    levels = corridor_y.get(net)
+    if not levels:
+        raise SystemExit(f"corridor net {net} reaches no row")
+    if net in channel_y:
+        row_pins.append(Pin(net, x, max(levels), level=4))
+    else:
+        vline(4, x, min(levels), max(levels))
+        label(4, net, x, min(levels))
+
+
+# dummy ring: shorted cmim units on one floating M5 and TopMetal1 frame
+
+RING_UNIT = 5.0
+ring_left = ARRAY_LEFT - 4.0 - RING_UNIT
+ring_right = SPINE_X + 1.5 + 3.0 + RING_UNIT
+ring_bottom = spine_bottom - 0.85 - 3.0 - RING_UNIT
+ring_top = array_top + 1.0
+dummy = pcell("cmim", w=um(RING_UNIT), l=um(RING_UNIT))
+
+
+def ring_side(x0, y0, x1, y1, horizontal):
+    span = (x1 - x0) if horizontal else (y1 - y0)
+    count = max(1, int((span + 2.0) // (RING_UNIT + 2.0)))
+    step = (span - RING_UNIT) / (count - 1) if count > 1 else 0.0
+    for index in range(count):
+        offset = index * step
+        place(dummy, x0 + offset if horizontal else x0, y0 if horizontal else y0 + offset)
+
+
+for x0, y0, x1, y1 in ((ring_left, ring_bottom, ring_right, ring_bottom + RING_UNIT),
+                       (ring_left, ring_top, ring_right, ring_top + RING_UNIT),
+                       (ring_left, ring_bottom, ring_left + RING_UNIT, ring_top + RING_UNIT),
+                       (ring_right - RING_UNIT, ring_bottom, ring_right, ring_top + RING_UNIT)):
+    box(METAL[5], x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
+    box(METAL[6], x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+ring_side(ring_left, ring_bottom, ring_right, ring_bottom + RING_UNIT, True)
+ring_side(ring_left, ring_top, ring_right, ring_top + RING_UNIT, True)
+ring_side(ring_left, ring_bottom + RING_UNIT + 2.0, ring_left + RING_UNIT, ring_top - 2.0, False)
+ring_side(ring_right - RING_UNIT, ring_bottom + RING_UNIT + 2.0, ring_right, ring_top - 2.0, False)
+# one TopVia1 on a lip outside the ring shorts every dummy's plates
+lip_y = (ring_bottom + ring_top) / 2
+box(METAL[5], ring_left - 3.6, lip_y - 1.5, ring_left, lip_y + 1.5)
+box(METAL[6], ring_left - 3.6, lip_y - 1.5, ring_left, lip_y + 1.5)
+box(VIA[5], ring_left - 2.31, lip_y - 0.21, ring_left - 1.89, lip_y + 0.21)
+
+
+# the row's channel
+
+spans = route(row_pins, channel_y)
+left_end = min(x for xs in spans.values() for x in xs)
+right_end = max(x for xs in spans.values() for x in xs)
+for net in POWER:
+    hline(3, left_end, right_end, channel_y[net], POWER_WIDTH)
+
+
+# labels: every port, and the inner nets that benches probe
+
+PROBED = ("c0", "tap")
+labelled = set(gate_lines) | {net for net in corridor_x if net not in channel_y}
+for net in PORTS + list(PROBED):
+    if net in labelled:
+        continue
+    if net not in spans:
+        raise SystemExit(f"port {net} has no track to label")
+    xs = spans[net]
+    label(3, net, max(xs) if net in ("SC0", "STAP") else min(xs), channel_y[net])
+    labelled.add(net)
+missing = sorted(set(PORTS) - labelled)
+if missing:
+    raise SystemExit("ports with no label: " + " ".join(missing))
+
+missing = sorted(set(DEVICES) - drawn)
+if missing:
+    raise SystemExit("not drawn: " + " ".join(missing))
+
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUTPUT))
+extent = top.dbbox()
+print(f"ganfll_frontend: {len(drawn)} devices, {extent.width():.1f} x {extent.height():.1f} um, written to {OUTPUT}")
