@@ -464,7 +464,7 @@ ROW = (
     + ["ntap1"] + [f"xmtpp{bit}" for bit in (3, 2, 1, 0)] + ["ntap1"]
     + ["xrtp3", "xrts3u", "xrtp2", "xrts2u", "xrtp1", "xrts1u", "xrtp0", "xrts0u", "xr2su"]
     + ["divider"]
-    + ["ntap1", "xmrst", "xmpre", "ntap1", "gap"]
+    + ["ntap1", "xmrst", "ntap1", "gap"]
     + ["xr0u", "gap"]
     + ["ptap1", "~xmdisdum", "~xmdis1", "~xmdis2", "ptap1", "ntap1", "~xmdismid", "ntap1"]
     + ["ptap1", "xmstp", "xmstpd", "xmsmp", "xmsmpd", "ptap1"]
@@ -491,7 +491,7 @@ CHANNEL = (
     [["VSS"], ["ENA"], ["d0"], ["d1"], ["d2"], ["d3"], ["d4"], ["d5"]]
     + [[f"TC{bit}"] for bit in range(4)] + [[f"tcb{bit}"] for bit in range(4)]
     + [[f"tp{bit}"] for bit in range(4)] + [[f"ts{bit}"] for bit in range(4)]
-    + [["SMP"], ["SMPB"], ["SC0"], ["STAP"], ["RSTB"], ["pre"], ["dmid"], ["r0b"], ["VDD"], ["c0"], ["tap"]]
+    + [["SMP"], ["SMPB"], ["SC0"], ["STAP"], ["RSTB"], ["dmid"], ["r0b"], ["VDD"], ["c0"], ["tap"]]
 )
 channel_y, channel_top = lanes(CHANNEL, max(pin.y for pin in row_pins) + 1.2)
 
@@ -512,44 +512,52 @@ def cap_size(name):
 
 def cap_pitch(name, shared_top):
     w = cap_size(name)[0]
-    if shared_top:
-        return w + C0_GAP
-    return max(w, TOP_WIDTH) + FINE_GAP
+    return w + C0_GAP if shared_top else max(w, TOP_WIDTH) + FINE_GAP
 
 
-def switch_bit(kind, bit):
-    return [f"{kind}{bit}"]
-
-
+# A group is a set of caps over the switches that serve them. In a c0 group the fast-range halves sit
+# between the copies (copy, half, copy, half, copy), so both have one centroid in x and all caps one
+# centre line in y.
 def coarse(bit):
-    """A coarse bit: copy, half, copy, half, copy over its eight switches."""
     caps = [f"xsc{bit}a", f"xcc{bit}a", f"xsc{bit}b", f"xcc{bit}b", f"xsc{bit}c"]
-    switches = (["ptap1", f"xmc{bit}", f"xmcg{bit}", f"xmsc{bit}", f"xmscg{bit}", "ptap1",
-                 "ntap1", f"xmcp{bit}", f"xmcr{bit}", f"xmscp{bit}", f"xmscr{bit}", "ntap1"])
+    switches = ["ptap1", f"xmc{bit}", f"xmcg{bit}", f"xmscg{bit}", f"xmsc{bit}", "ptap1",
+                "ntap1", f"xmcp{bit}", f"xmcr{bit}", f"xmscr{bit}", f"xmscp{bit}", "ntap1"]
     return caps, switches
 
 
 FIXED = (["xsfixa", "xcfixa", "xsfixb", "xcfixb", "xsfixc"],
-         ["ptap1", "xms", "xmsg", "ptap1", "ntap1", "xmsp", "xmsr", "ntap1"])
-FINE = ([f"xcf{bit}" for bit in range(6)] + ["xcfine", "xcsera", "xcserb"],
-        ["ptap1"] + [f"xmfin{bit}" for bit in range(6)] + ["ptap1", "ntap1"] + [f"xmfip{bit}" for bit in range(6)]
-        + ["ntap1"] + [f"xmf{bit}" for bit in range(6)] + ["xmfrst", "ntap1"])
-SLOW_FINE = ([f"xsf{bit}{copy}" for bit in range(6) for copy in "abc"] + [f"xsfine{copy}" for copy in "abc"]
-             + [f"xsser{copy}" for copy in "abc"],
-             ["ntap1"] + [f"xmsfb{bit}" for bit in range(6)] + ["xmsfg", "xmsfrst", "xmsf", "ntap1", "ptap1", "xmsfn", "ptap1"])
+         ["ptap1", "xms", "xmsg", "ptap1", "ntap1", "xmsr", "xmsp", "xmpre", "ntap1"])
 
+
+def fine(bit):
+    return [f"xcf{bit}"], ["ntap1", f"xmf{bit}"]
+
+
+def slow_fine(bit):
+    return [f"xsf{bit}{copy}" for copy in "abc"], ["ntap1", f"xmsfb{bit}"]
+
+
+FINE_ROW = ([fine(bit) for bit in range(6)]
+            + [(["xcfine"], ["ntap1", "xmfrst"]),
+               ([], ["ptap1"] + [f"xmfin{bit}" for bit in range(6)] + ["ptap1", "ntap1"]
+                + [f"xmfip{bit}" for bit in range(6)] + ["ntap1"]),
+               (["xcsera", "xcserb"], [])])
+SLOW_FINE_ROW = ([slow_fine(bit) for bit in range(6)]
+                 + [([f"xsfine{copy}" for copy in "abc"], ["ntap1", "xmsfg", "xmsfrst"]),
+                    (["xssera", "xsserb", "xsserc"], ["ntap1", "xmsf", "ntap1", "ptap1", "xmsfn", "ptap1"])])
+
+# lanes carry the driven nets; bottom plates and switched tops are wired straight to their switches
 ROWS = [
-    ([FIXED], True, [["VSS"], ["VDD"], ["RNG"], ["pre"], ["sm"], ["sfix"]]),
-    ([coarse(5)], True, [["VSS"], ["VDD"], ["RNG"], ["pre"], ["FT11"], ["cm5"], ["scm5"], ["cb5"], ["sb5"]]),
-    ([coarse(4), coarse(3)], True, [["VSS"], ["VDD"], ["RNG"], ["pre"], ["FT10"], ["FT9"], ["cm4", "cm3"],
-                                    ["scm4", "scm3"], ["cb4", "cb3"], ["sb4", "sb3"]]),
+    ([FIXED], True, [["VSS"], ["VDD"], ["RNG"], ["RSTB"], ["sm"], ["pre"], ["c0"]]),
+    ([coarse(5)], True, [["VSS"], ["VDD"], ["RNG"], ["FT11"], ["cm5"], ["scm5"], ["pre"]]),
+    ([coarse(4), coarse(3)], True, [["VSS"], ["VDD"], ["RNG"], ["FT10"], ["FT9"], ["cm4", "cm3"],
+                                    ["scm4", "scm3"], ["pre"]]),
     ([coarse(2), coarse(1), coarse(0)], True,
-     [["VSS"], ["VDD"], ["RNG"], ["pre"], ["FT8"], ["FT7"], ["FT6"], ["cm2", "cm1", "cm0"],
-      ["scm2", "scm1", "scm0"], ["cb2", "cb1", "cb0"], ["sb2", "sb1", "sb0"]]),
-    ([FINE], False, [["VSS"], ["VDD"], ["RSTB"]] + [[f"FT{bit}"] for bit in range(6)]
-     + [[f"ftb{bit}"] for bit in range(6)] + [[f"fc{bit}"] for bit in range(6)] + [["f"]]),
-    ([SLOW_FINE], False, [["VSS"], ["VDD"], ["RNGB"], ["RSTB"]] + [[f"ftb{bit}"] for bit in range(6)]
-     + [[f"sft{bit}"] for bit in range(6)] + [["fs"], ["sfm"], ["fs2"]]),
+     [["VSS"], ["VDD"], ["RNG"], ["FT8"], ["FT7"], ["FT6"], ["cm2", "cm1", "cm0"], ["scm2", "scm1", "scm0"], ["pre"]]),
+    (FINE_ROW, False, [["VSS"], ["VDD"], ["RSTB"]] + [[f"FT{bit}"] for bit in range(6)]
+     + [[f"ftb{bit}"] for bit in range(6)] + [["f"]]),
+    (SLOW_FINE_ROW, False, [["VSS"], ["VDD"], ["RNGB"], ["RSTB"]] + [[f"ftb{bit}"] for bit in range(6)]
+     + [["sfm"], ["fs2"]]),
 ]
 
 
@@ -557,7 +565,7 @@ def slots(groups, shared_top):
     """Left edge, width, switch width and cap width of each group of a row, from x = 0."""
     found, x = [], 0.0
     for caps, switches in groups:
-        devices = sum(entry_width(entry) for entry in switches) + DEVICE_GAP * (len(switches) - 1)
+        devices = sum(entry_width(entry) for entry in switches) + DEVICE_GAP * max(0, len(switches) - 1)
         row = sum(cap_pitch(name, shared_top) for name in caps)
         size = max(devices, row)
         found.append((x, size, devices, row))
@@ -566,62 +574,142 @@ def slots(groups, shared_top):
 
 
 ARRAY_WIDTH = max(slots(groups, shared)[1] for groups, shared, _ in ROWS)
-c0_pins = [pin for pin in row_pins if pin.net == "c0"]
-SPINE_X = snap(min(pin.x for pin in c0_pins))
-ARRAY_LEFT = snap(SPINE_X - 4.0 - ARRAY_WIDTH)
-CORRIDOR = ["VSS", "VDD", "RSTB", "pre", "RNG", "RNGB"] + [f"FT{bit}" for bit in range(12)] \
-    + [f"ftb{bit}" for bit in range(6)]
+SPINE_X = snap(min(pin.x for pin in row_pins if pin.net == "c0"))
+ARRAY_RIGHT = SPINE_X - 5.0
+ARRAY_LEFT = snap(ARRAY_RIGHT - ARRAY_WIDTH)
+PRE_X = SPINE_X - 3.0
+CORRIDOR = ["VSS", "VDD", "RSTB", "RNG", "RNGB"] + [f"FT{bit}" for bit in range(12)] + [f"ftb{bit}" for bit in range(6)]
 corridor_x = {net: ARRAY_LEFT - 8.0 - 0.8 * index for index, net in enumerate(CORRIDOR)}
-corridor_y = {}
+corridor_y, pre_y = {}, []
+
+
+def collect(net, points, pins, collector_y):
+    """Join cap points (M4, one height) along M4, then down to an M4 collector over the switch pins."""
+    heights = {y for _, y in points}
+    if len(heights) != 1:
+        raise SystemExit(f"{net}: cap points at several heights")
+    level = heights.pop()
+    xs = [x for x, _ in points]
+    if len(xs) > 1:
+        hline(4, min(xs), max(xs), level)
+    vline(4, xs[0], level, collector_y)
+    for pin in pins:
+        vline(2, pin.x, pin.y, collector_y)
+        via(pin.x, collector_y, 2, 4)
+    hline(4, min([xs[0]] + [p.x for p in pins]), max([xs[0]] + [p.x for p in pins]), collector_y)
 
 
 def array_row(groups, shared_top, order, bottom):
-    """One row of the array: switches, their channel, then the caps. Returns the row's top."""
+    """One row of the array: switches, the lanes of driven nets, then the caps. Returns the row's top."""
     found, row_width = slots(groups, shared_top)
-    start = ARRAY_LEFT + ARRAY_WIDTH - row_width
+    start = ARRAY_RIGHT - row_width
     pins = []
     for (caps, switches), (left, size, devices, _) in zip(groups, found):
-        found_pins, _, _ = strip(switches, start + left + (size - devices) / 2, bottom)
-        pins += found_pins
-    lane_y, channel_end = lanes(order, max(pin.y for pin in pins) + 1.2)
+        if switches:
+            pins += strip(switches, start + left + (size - devices) / 2, bottom)[0]
+    lane_y, lanes_top = lanes(order, max(pin.y for pin in pins) + 1.2)
+    collector_y = lanes_top + 0.6
+    line_y = collector_y + 0.8
+    island_y = line_y + 1.0
+    mim_bottom = island_y + 1.7 if not shared_top else line_y + 0.3
 
-    sizes = {name: cap_size(name) for caps, _ in groups for name in caps}
-    height = max(length for _, length, _ in sizes.values())
-    island_y = channel_end + 1.0
-    center_y = island_y + (0.0 if shared_top else 2.3) + 1.5 + height / 2
-    c0_caps = []
+    lane_pins = [pin for pin in pins if pin.net in lane_y]
+    local = {}
+    for pin in pins:
+        if pin.net not in lane_y:
+            local.setdefault(pin.net, []).append(pin)
+    c0_caps, sheet = [], []
     for (caps, _), (left, size, _, row) in zip(groups, found):
-        x = start + left + (size - row) / 2 + (0.0 if shared_top else max(0.0, TOP_WIDTH - cap_size(caps[0])[0]) / 2)
-        for name in caps:
-            w, length, (upper, lower) = sizes[name]
+        if not caps:
+            continue
+        sizes = [cap_size(name) for name in caps]
+        tallest = max(length for _, length, _ in sizes)
+        center_y = mim_bottom + tallest / 2
+        x = start + left + (size - row) / 2
+        if not shared_top:
+            x += max(0.0, TOP_WIDTH - sizes[0][0]) / 2
+        bottoms, tops = {}, {}
+        for name, (w, length, (upper, lower)) in zip(caps, sizes):
             drawn.add(name)
             x = snap(x)
             mim_y = snap(center_y - length / 2)
+            middle = x + w / 2
             place(pcell("cmim", w=um(w), l=um(length)), x, mim_y)
-            via(x - 0.3, mim_y - 0.3, 4, 5)
-            pins.append(Pin(lower, x - 0.3, mim_y - 0.3, level=4))
             if upper == "c0":
                 c0_caps.append((x, mim_y, x + w, mim_y + length))
+                if length < tallest:
+                    # a half: its plate is reached from above, so the copies' line can pass beneath
+                    via(middle, mim_y + length + 0.3, 4, 5)
+                    bottoms.setdefault(lower, []).append((middle, mim_y + length + 0.3, "top"))
+                else:
+                    via(middle, mim_y - 0.3, 3, 5)
+                    bottoms.setdefault(lower, []).append((middle, mim_y - 0.3, "line"))
             else:
-                # top plate down a TopMetal1 tab to an island below the bottom plate
-                middle = x + w / 2
+                if lower != "VSS":
+                    raise SystemExit(f"{name}: a switched top plate needs its bottom plate on VSS")
+                sheet.append((x, mim_y, x + w, mim_y + length))
                 cover = max(w + 0.04, TOP_WIDTH) / 2
                 box(METAL[6], middle - cover, mim_y - 0.1, middle + cover, mim_y + length + 0.1)
                 box(METAL[6], middle - TOP_WIDTH / 2, island_y, middle + TOP_WIDTH / 2, mim_y + length / 2)
                 via(middle, island_y, 4, 6)
-                pins.append(Pin(upper, middle, island_y, level=4))
+                tops.setdefault(upper, []).append((middle, island_y))
             x += cap_pitch(name, shared_top)
+
+        # bottom plates and switched tops, each net on its own
+        for net, points in bottoms.items():
+            kinds = {kind for _, _, kind in points}
+            at = [(px, py) for px, py, _ in points]
+            if kinds == {"line"}:
+                level = at[0][1]
+                xs = [px for px, _ in at] + [p.x for p in local.get(net, [])]
+                hline(3, min(xs), max(xs), level)
+                for pin in local.pop(net, []):
+                    vline(2, pin.x, pin.y, level)
+                    via(pin.x, level, 2, 3)
+                if net in lane_y:
+                    lane_pins.append(Pin(net, at[0][0], level, level=4))
+            elif net in lane_y:
+                if len(at) > 1:
+                    hline(4, min(px for px, _ in at), max(px for px, _ in at), at[0][1])
+                lane_pins.append(Pin(net, at[0][0], at[0][1], level=4))
+            else:
+                collect(net, at, local.pop(net, []), collector_y)
+        for net, points in tops.items():
+            if net in lane_y:
+                if len(points) > 1:
+                    hline(4, min(px for px, _ in points), max(px for px, _ in points), island_y)
+                lane_pins.append(Pin(net, points[0][0], island_y, level=4))
+            else:
+                collect(net, points, local.pop(net, []), collector_y)
+    if local:
+        raise SystemExit("unconnected in a row: " + " ".join(sorted(local)))
+
+    if sheet:
+        # bottom plates of the switched caps share one M5 plate on VSS
+        left = min(c[0] for c in sheet) - 0.6
+        box(METAL[5], left, min(c[1] for c in sheet) - 0.6, max(c[2] for c in sheet) + 0.6,
+            max(c[3] for c in sheet) + 0.6)
+        via(left + 0.3, min(c[1] for c in sheet) - 0.3, 4, 5)
+        lane_pins.append(Pin("VSS", left + 0.3, min(c[1] for c in sheet) - 0.3, level=4))
     if c0_caps:
         # the c0 caps of a row under one TopMetal1 sheet, with an arm out to the spine
         right = max(c[2] for c in c0_caps) + 0.1
-        box(METAL[6], min(c[0] for c in c0_caps) - 0.1, min(c[1] for c in c0_caps) - 0.1,
-            right, max(c[3] for c in c0_caps) + 0.1)
-        box(METAL[6], right - 0.1, center_y - 1.0, SPINE_X + 1.5, center_y + 1.0)
-    route(pins, lane_y, {net: corridor_x[net] for net in lane_y if net in corridor_x})
+        low, high = min(c[1] for c in c0_caps) - 0.1, max(c[3] for c in c0_caps) + 0.1
+        box(METAL[6], min(c[0] for c in c0_caps) - 0.1, low, right, high)
+        box(METAL[6], right - 0.1, (low + high) / 2 - 1.0, SPINE_X + 1.5, (low + high) / 2 + 1.0)
+    if "c0" in lane_y:
+        via(SPINE_X, collector_y, 4, 6)
+        lane_pins.append(Pin("c0", SPINE_X, collector_y, level=4))
+    reach = {net: corridor_x[net] for net in lane_y if net in corridor_x}
+    if "pre" in lane_y:
+        reach["pre"] = PRE_X
+        pre_y.append(lane_y["pre"])
+    route(lane_pins, lane_y, reach)
     for net, y in lane_y.items():
         if net in corridor_x:
             corridor_y.setdefault(net, []).append(y)
-    return center_y + height / 2 + 0.7
+    top_edge = max(c[3] for c in c0_caps + sheet)
+    return top_edge + 0.7
 
 
 ARRAY_BOTTOM = channel_top + 9.0
@@ -629,6 +717,7 @@ bottom = ARRAY_BOTTOM
 for groups, shared_top, order in ROWS:
     bottom = array_row(groups, shared_top, order, bottom) + 1.5
 array_top = bottom
+vline(4, PRE_X, min(pre_y), max(pre_y))
 
 # c0 spine on TopMetal1, down to the row's channel on M4
 spine_bottom = ARRAY_BOTTOM - 3.5
@@ -636,7 +725,7 @@ box(METAL[6], SPINE_X - 1.5, spine_bottom - 0.85, SPINE_X + 1.5, array_top - 2.0
 via(SPINE_X, spine_bottom, 4, 6)
 row_pins.append(Pin("c0", SPINE_X, spine_bottom, level=4))
 
-# corridor of M4 lines beside the array; supplies, reset and pre go on down to the row's channel
+# corridor of M4 lines beside the array; supplies and reset go on down to the row's channel
 for net, x in corridor_x.items():
     levels = corridor_y.get(net)
     if not levels:
@@ -652,7 +741,7 @@ for net, x in corridor_x.items():
 
 RING_UNIT = 5.0
 ring_left = ARRAY_LEFT - 4.0 - RING_UNIT
-ring_right = SPINE_X + 1.5 + 3.0 + RING_UNIT
+ring_right = SPINE_X + 1.5 + 6.0 + RING_UNIT
 ring_bottom = spine_bottom - 0.85 - 3.0 - RING_UNIT
 ring_top = array_top + 1.0
 dummy = pcell("cmim", w=um(RING_UNIT), l=um(RING_UNIT))
