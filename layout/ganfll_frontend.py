@@ -1,6 +1,7 @@
 # Layout of the RC front end (ganfll_frontend), drawn from the kit's PCells with sizes read from the schematic
 
 import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -25,6 +26,12 @@ TRACK_PITCH = 0.80
 POWER_WIDTH = 1.0
 DEVICE_GAP = 0.8
 TOP_WIDTH = 1.7
+
+
+def fail(message):
+    # KLayout ends a script that raises SystemExit with status 0, so leave through sys.exit(1)
+    print(f"ganfll_frontend layout: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 # schematic
@@ -53,7 +60,7 @@ def read_schematic(path):
         elif inside and words[0].lower().startswith("x"):
             models = [i for i, word in enumerate(words) if word in MODELS]
             if len(models) != 1:
-                raise SystemExit(f"cannot read the model of {words[0]}")
+                fail(f"cannot read the model of {words[0]}")
             at = models[0]
             parameters = {}
             for word in words[at + 1:]:
@@ -61,7 +68,7 @@ def read_schematic(path):
                 parameters[key] = float(value[:-1]) if value.endswith("u") else float(value)
             devices[words[0].lower()] = (words[at], words[1:at], parameters)
     if not devices or not ports:
-        raise SystemExit(f"no ganfll_frontend subcircuit in {path}")
+        fail(f"no ganfll_frontend subcircuit in {path}")
     return ports, devices
 
 
@@ -77,10 +84,10 @@ def chain(prefix):
         name = f"{prefix}{len(units) + 1}"
         units.append((name, *DEVICES[name]))
     if not units:
-        raise SystemExit(f"no device {prefix} or {prefix}1.. in the schematic")
+        fail(f"no device {prefix} or {prefix}1.. in the schematic")
     for (_, _, nodes, _), (_, _, following, _) in zip(units, units[1:]):
         if nodes[1] != following[0]:
-            raise SystemExit(f"{prefix}: units are not in series")
+            fail(f"{prefix}: units are not in series")
     return units
 
 
@@ -113,7 +120,7 @@ def pcell(name, **parameters):
     if key not in pcells:
         cell = layout.create_cell(name, "SG13_dev", parameters)
         if cell is None:
-            raise SystemExit(f"the kit has no PCell {name}")
+            fail(f"the kit has no PCell {name}")
         pcells[key] = cell
     return pcells[key]
 
@@ -163,12 +170,13 @@ class Pin:
 
 # transistors
 
-def mos(name, x, base=0.0, mirror=False):
+def mos(name, x, base=0.0, mirror=False, down=()):
     """One transistor with its gate, source and drain on M2 stubs, left edge at x, bottom at base.
 
     The gate contact sits on a poly bar above the fingers. Sources go down to the lower M2 bar and
     drains to the upper one, and both turn up beside the device. A mirrored device has its gate
-    at the bottom, so that its gate line stays out of the channel.
+    at the bottom, and its source and drain at the top, or beside it down to the bottom for the
+    nets named in down.
     """
     model, nodes, parameters = DEVICES[name]
     drawn.add(name)
@@ -215,9 +223,14 @@ def mos(name, x, base=0.0, mirror=False):
     rect(METAL[2], left_x - 0.15, active.bottom - 1.2, sources[-1].center().x + 0.15, active.bottom - 0.9)
     rect(METAL[2], drains[0].center().x - 0.15, active.bottom - 0.45, right_x + 0.15, active.bottom - 0.15)
     if mirror:
-        rect(METAL[2], right_x - 0.15, active.bottom - 1.2, right_x + 0.15, active.bottom - 0.15)
-        pins = [Pin(source, x0 + left_x, y(active.bottom - 1.05)), Pin(drain, x0 + right_x, y(active.bottom - 1.05)),
-                Pin(gate, x0 + gate_x, y(stub_top))]
+        pins = [Pin(gate, x0 + gate_x, y(stub_top))]
+        for net, side_x, bar in ((source, left_x, active.bottom - 1.05), (drain, right_x, active.bottom - 0.30)):
+            if net in down:
+                rect(METAL[2], side_x - 0.15, bar - 0.15, side_x + 0.15, stub_top)
+                pins.append(Pin(net, x0 + side_x, y(stub_top)))
+            else:
+                rect(METAL[2], side_x - 0.15, active.bottom - 1.2, side_x + 0.15, bar + 0.15)
+                pins.append(Pin(net, x0 + side_x, y(active.bottom - 1.05)))
     else:
         rect(METAL[2], left_x - 0.15, active.bottom - 1.2, left_x + 0.15, stub_top)
         rect(METAL[2], right_x - 0.15, active.bottom - 0.45, right_x + 0.15, stub_top)
@@ -230,7 +243,7 @@ def mos(name, x, base=0.0, mirror=False):
     return pins, x0 + right_x + 0.15, well
 
 
-def tap(kind, x, base=0.0):
+def tap(kind, x, base=0.0, **_):
     """A substrate (ptap1) or well (ntap1) tie on a stub to its supply."""
     cell = pcell(kind, w="1u", l="1u")
     x, base = snap(x), snap(base)
@@ -269,7 +282,7 @@ def terminals(cell):
         if piece.bbox().width() * layout.dbu < 1.5:
             ends.append(pad)
     if len(ends) != 2:
-        raise SystemExit(f"found {len(ends)} free ends on {cell.name}")
+        fail(f"found {len(ends)} free ends on {cell.name}")
     return sorted(ends, key=lambda b: b.left)
 
 
@@ -282,7 +295,7 @@ def resistor(prefix, x):
     units = chain(prefix)
     lengths = {parameters["l"] for _, _, _, parameters in units}
     if len(lengths) != 1:
-        raise SystemExit(f"{prefix}: series units of unequal length")
+        fail(f"{prefix}: series units of unequal length")
     drawn.update(name for name, *_ in units)
     length = lengths.pop()
     cell = resistor_cell(units[0][1], length, len(units))
@@ -317,7 +330,7 @@ def divider(x):
     upper, lower = chain("xr1u"), chain("xr2pu")
     lengths = {parameters["l"] for _, _, _, parameters in upper + lower}
     if len(lengths) != 1 or len(upper) != 18 or len(lower) != 5:
-        raise SystemExit("the divider row needs 18 R1 and 5 R2 units of one length")
+        fail("the divider row needs 18 R1 and 5 R2 units of one length")
     drawn.update(name for name, *_ in upper + lower)
     length = lengths.pop()
     cell = resistor_cell("rppd", length)
@@ -380,8 +393,11 @@ def divider(x):
 
 # device strips and their channels
 
-def strip(entries, x, base=0.0):
-    """Devices and ties left to right from x, with one NWell over each run of PMOS and ntap1 ties."""
+def strip(entries, x, base=0.0, down=None):
+    """Devices and ties left to right from x, with one NWell over each run of PMOS and ntap1 ties.
+
+    With down given, every transistor is mirrored, and only the nets in down leave at the bottom.
+    """
     pins, wells, mirrored = [], [], []
     for entry in entries:
         if entry == "gap":
@@ -394,6 +410,8 @@ def strip(entries, x, base=0.0):
         elif entry.startswith("~"):
             found, right, well = mos(entry[1:], x, base, mirror=True)
             mirrored.append(found)
+        elif down is not None and not entry.startswith("xr") and entry != "divider":
+            found, right, well = mos(entry, x, base, mirror=True, down=down)
         elif entry.startswith("xr"):
             found, right, well = resistor(entry, x)
         else:
@@ -417,11 +435,14 @@ def lanes(order, bottom):
     """Height of each lane of a channel, bottom up. Nets in one lane must not overlap in x."""
     found, level = {}, bottom
     for lane in order:
+        if not lane:
+            level += TRACK_PITCH
+            continue
         size = POWER_WIDTH if any(net in POWER for net in lane) else LANE_WIDTH
         level += size / 2
         for net in lane:
             if net in found:
-                raise SystemExit(f"net {net} has two lanes in one channel")
+                fail(f"net {net} has two lanes in one channel")
             found[net] = level
         level += size / 2 + TRACK_PITCH - LANE_WIDTH
     return found, level
@@ -432,7 +453,7 @@ def route(pins, lane_y, reach_to=None):
     spans = {}
     for pin in pins:
         if pin.net not in lane_y:
-            raise SystemExit(f"no lane for net {pin.net}")
+            fail(f"no lane for net {pin.net}")
         y = lane_y[pin.net]
         if pin.level == 2:
             vline(2, pin.x, pin.y, y)
@@ -449,7 +470,7 @@ def route(pins, lane_y, reach_to=None):
         hline(3, min(xs), max(xs), lane_y[net], POWER_WIDTH if net in POWER else LANE_WIDTH)
     unused = [net for net in lane_y if net not in spans]
     if unused:
-        raise SystemExit("lanes with nothing on them: " + " ".join(unused))
+        fail("lanes with nothing on them: " + " ".join(unused))
     return spans
 
 
@@ -475,7 +496,7 @@ row_pins, row_right, mirrored_pins = strip(ROW, 0.0)
 # discharge gates leave at the bottom, away from c0 and the tap
 gate_lines = {}
 for pins in mirrored_pins:
-    gate = pins[2]
+    gate = pins[0]
     gate_lines.setdefault(gate.net, []).append(gate)
     row_pins.remove(gate)
 for index, (net, gates) in enumerate(sorted(gate_lines.items())):
@@ -506,7 +527,7 @@ SLOT_GAP = 3.0
 def cap_size(name):
     model, nodes, parameters = DEVICES[name]
     if model != "cap_cmim":
-        raise SystemExit(f"{name} is not a cap_cmim")
+        fail(f"{name} is not a cap_cmim")
     return parameters["w"], parameters["l"], nodes
 
 
@@ -538,26 +559,23 @@ def slow_fine(bit):
 
 
 FINE_ROW = ([fine(bit) for bit in range(6)]
-            + [(["xcfine"], ["ntap1", "xmfrst"]),
+            + [(["xcfine"], ["ntap1", "xmfrst"]), (["xcsera", "xcserb"], []),
                ([], ["ptap1"] + [f"xmfin{bit}" for bit in range(6)] + ["ptap1", "ntap1"]
-                + [f"xmfip{bit}" for bit in range(6)] + ["ntap1"]),
-               (["xcsera", "xcserb"], [])])
+                + [f"xmfip{bit}" for bit in range(6)] + ["ntap1"])])
 SLOW_FINE_ROW = ([slow_fine(bit) for bit in range(6)]
                  + [([f"xsfine{copy}" for copy in "abc"], ["ntap1", "xmsfg", "xmsfrst"]),
                     (["xssera", "xsserb", "xsserc"], ["ntap1", "xmsf", "ntap1", "ptap1", "xmsfn", "ptap1"])])
 
-# lanes carry the driven nets; bottom plates and switched tops are wired straight to their switches
+# lanes under each row carry the driven nets
 ROWS = [
-    ([FIXED], True, [["VSS"], ["VDD"], ["RNG"], ["RSTB"], ["sm"], ["pre"], ["c0"]]),
-    ([coarse(5)], True, [["VSS"], ["VDD"], ["RNG"], ["FT11"], ["cm5"], ["scm5"], ["pre"]]),
-    ([coarse(4), coarse(3)], True, [["VSS"], ["VDD"], ["RNG"], ["FT10"], ["FT9"], ["cm4", "cm3"],
-                                    ["scm4", "scm3"], ["pre"]]),
+    ([FIXED], True, [["VSS"], ["VDD"], ["RNG"], ["RSTB"], ["sm"]]),
+    ([coarse(5)], True, [["VSS"], ["VDD"], ["RNG"], ["FT11"], ["cm5"], ["scm5"]]),
+    ([coarse(4), coarse(3)], True, [["VSS"], ["VDD"], ["RNG"], ["FT10"], ["FT9"], ["cm4", "cm3"], ["scm4", "scm3"]]),
     ([coarse(2), coarse(1), coarse(0)], True,
-     [["VSS"], ["VDD"], ["RNG"], ["FT8"], ["FT7"], ["FT6"], ["cm2", "cm1", "cm0"], ["scm2", "scm1", "scm0"], ["pre"]]),
+     [["VSS"], ["VDD"], ["RNG"], ["FT8"], ["FT7"], ["FT6"], ["cm2", "cm1", "cm0"], ["scm2", "scm1", "scm0"]]),
     (FINE_ROW, False, [["VSS"], ["VDD"], ["RSTB"]] + [[f"FT{bit}"] for bit in range(6)]
-     + [[f"ftb{bit}"] for bit in range(6)] + [["f"]]),
-    (SLOW_FINE_ROW, False, [["VSS"], ["VDD"], ["RNGB"], ["RSTB"]] + [[f"ftb{bit}"] for bit in range(6)]
-     + [["sfm"], ["fs2"]]),
+     + [[f"ftb{bit}"] for bit in range(6)]),
+    (SLOW_FINE_ROW, False, [["VSS"], ["VDD"], ["RNGB"], ["RSTB"]] + [[f"ftb{bit}"] for bit in range(6)]),
 ]
 
 
@@ -583,41 +601,40 @@ corridor_x = {net: ARRAY_LEFT - 8.0 - 0.8 * index for index, net in enumerate(CO
 corridor_y, pre_y = {}, []
 
 
-def collect(net, points, pins, collector_y):
-    """Join cap points (M4, one height) along M4, then down to an M4 collector over the switch pins."""
-    heights = {y for _, y in points}
-    if len(heights) != 1:
-        raise SystemExit(f"{net}: cap points at several heights")
-    level = heights.pop()
-    xs = [x for x, _ in points]
-    if len(xs) > 1:
-        hline(4, min(xs), max(xs), level)
-    vline(4, xs[0], level, collector_y)
-    for pin in pins:
-        vline(2, pin.x, pin.y, collector_y)
-        via(pin.x, collector_y, 2, 4)
-    hline(4, min([xs[0]] + [p.x for p in pins]), max([xs[0]] + [p.x for p in pins]), collector_y)
+# Floating nets meet just over the switches, each on a level of its own: M4 for the lowest, M3 above.
+LEVELS = {**{f"cb{bit}": 0 for bit in range(6)}, **{f"sb{bit}": 1 for bit in range(6)}, "sfix": 1,
+          **{f"fc{bit}": 0 for bit in range(6)}, **{f"sft{bit}": 0 for bit in range(6)}, "fs": 0,
+          "f": 1, "fs2": 1, "sfm": 2, "pre": 2, "c0": 3}
+LEVEL_PITCH = 0.8
 
 
 def array_row(groups, shared_top, order, bottom):
-    """One row of the array: switches, the lanes of driven nets, then the caps. Returns the row's top."""
+    """One row of the array: lanes of driven nets, the switches, their floating nets, then the caps.
+
+    The switches are mirrored, so gates and driven nets leave downwards to the lanes and the
+    floating nets upwards, straight to the caps. Returns the row's top.
+    """
     found, row_width = slots(groups, shared_top)
     start = ARRAY_RIGHT - row_width
+    lane_y, lanes_top = lanes(order, bottom)
     pins = []
     for (caps, switches), (left, size, devices, _) in zip(groups, found):
         if switches:
-            pins += strip(switches, start + left + (size - devices) / 2, bottom)[0]
-    lane_y, lanes_top = lanes(order, max(pin.y for pin in pins) + 1.2)
-    collector_y = lanes_top + 0.6
-    line_y = collector_y + 0.8
+            pins += strip(switches, start + left + (size - devices) / 2, lanes_top + 0.4, down=set(lane_y))[0]
+    lane_pins = [pin for pin in pins if pin.net in lane_y]
+    up = {}
+    for pin in pins:
+        if pin.net not in lane_y:
+            if pin.net not in LEVELS:
+                fail(f"no level for the floating net {pin.net}")
+            up.setdefault(pin.net, []).append(pin)
+    level_base = max(pin.y for pin in pins) + 0.6
+    level_y = {net: level_base + LEVEL_PITCH * level for net, level in LEVELS.items()}
+    line_y = level_base + LEVEL_PITCH * (max(LEVELS.values()) + 1)
     island_y = line_y + 1.0
     mim_bottom = island_y + 1.7 if not shared_top else line_y + 0.3
 
-    lane_pins = [pin for pin in pins if pin.net in lane_y]
-    local = {}
-    for pin in pins:
-        if pin.net not in lane_y:
-            local.setdefault(pin.net, []).append(pin)
+    points = {}
     c0_caps, sheet = [], []
     for (caps, _), (left, size, _, row) in zip(groups, found):
         if not caps:
@@ -628,7 +645,6 @@ def array_row(groups, shared_top, order, bottom):
         x = start + left + (size - row) / 2
         if not shared_top:
             x += max(0.0, TOP_WIDTH - sizes[0][0]) / 2
-        bottoms, tops = {}, {}
         for name, (w, length, (upper, lower)) in zip(caps, sizes):
             drawn.add(name)
             x = snap(x)
@@ -640,76 +656,76 @@ def array_row(groups, shared_top, order, bottom):
                 if length < tallest:
                     # a half: its plate is reached from above, so the copies' line can pass beneath
                     via(middle, mim_y + length + 0.3, 4, 5)
-                    bottoms.setdefault(lower, []).append((middle, mim_y + length + 0.3, "top"))
+                    points.setdefault(lower, []).append((middle, mim_y + length + 0.3, 4))
                 else:
                     via(middle, mim_y - 0.3, 3, 5)
-                    bottoms.setdefault(lower, []).append((middle, mim_y - 0.3, "line"))
+                    points.setdefault(lower, []).append((middle, mim_y - 0.3, 3))
             else:
                 if lower != "VSS":
-                    raise SystemExit(f"{name}: a switched top plate needs its bottom plate on VSS")
+                    fail(f"{name}: a switched top plate needs its bottom plate on VSS")
                 sheet.append((x, mim_y, x + w, mim_y + length))
                 cover = max(w + 0.04, TOP_WIDTH) / 2
                 box(METAL[6], middle - cover, mim_y - 0.1, middle + cover, mim_y + length + 0.1)
                 box(METAL[6], middle - TOP_WIDTH / 2, island_y, middle + TOP_WIDTH / 2, mim_y + length / 2)
                 via(middle, island_y, 4, 6)
-                tops.setdefault(upper, []).append((middle, island_y))
+                points.setdefault(upper, []).append((middle, island_y, 4))
             x += cap_pitch(name, shared_top)
 
-        # bottom plates and switched tops, each net on its own
-        for net, points in bottoms.items():
-            kinds = {kind for _, _, kind in points}
-            at = [(px, py) for px, py, _ in points]
-            if kinds == {"line"}:
-                level = at[0][1]
-                xs = [px for px, _ in at] + [p.x for p in local.get(net, [])]
-                hline(3, min(xs), max(xs), level)
-                for pin in local.pop(net, []):
-                    vline(2, pin.x, pin.y, level)
-                    via(pin.x, level, 2, 3)
-                if net in lane_y:
-                    lane_pins.append(Pin(net, at[0][0], level, level=4))
-            elif net in lane_y:
-                if len(at) > 1:
-                    hline(4, min(px for px, _ in at), max(px for px, _ in at), at[0][1])
-                lane_pins.append(Pin(net, at[0][0], at[0][1], level=4))
-            else:
-                collect(net, at, local.pop(net, []), collector_y)
-        for net, points in tops.items():
+    for net, found_points in points.items():
+        # caps of a net joined where they sit, one drop from the middle of each such set
+        sets = {}
+        for px, py, layer in found_points:
+            sets.setdefault((py, layer), []).append(px)
+        for (height, layer), xs in sets.items():
+            if len(xs) > 1:
+                hline(layer, min(xs), max(xs), height)
+            drop = xs[len(xs) // 2]
             if net in lane_y:
-                if len(points) > 1:
-                    hline(4, min(px for px, _ in points), max(px for px, _ in points), island_y)
-                lane_pins.append(Pin(net, points[0][0], island_y, level=4))
+                lane_pins.append(Pin(net, drop, height, level=4))
+                continue
+            if net not in level_y:
+                fail(f"no level for {net}")
+            vline(4, drop, height, level_y[net])
+            up.setdefault(net, []).append(Pin(net, drop, level_y[net], level=4))
+    extend = {"pre": PRE_X, "c0": SPINE_X}
+    for net, found_pins in up.items():
+        target = level_y[net]
+        layer = 4 if LEVELS[net] == 0 else 3
+        xs = [pin.x for pin in found_pins]
+        for pin in found_pins:
+            if pin.level == 2:
+                vline(2, pin.x, pin.y, target)
+                via(pin.x, target, 2, layer)
+            elif layer == 3:
+                via(pin.x, target, 3, 4)
+        if net in extend:
+            xs.append(extend[net])
+            if net == "pre":
+                via(PRE_X, target, 3, 4)
+                pre_y.append(target)
             else:
-                collect(net, points, local.pop(net, []), collector_y)
-    if local:
-        raise SystemExit("unconnected in a row: " + " ".join(sorted(local)))
+                via(SPINE_X, target, 3, 6)
+        hline(layer, min(xs), max(xs), target)
 
     if sheet:
-        # bottom plates of the switched caps share one M5 plate on VSS
+        # bottom plates of the switched caps share one M5 plate on VSS, tied down at its left end
         left = min(c[0] for c in sheet) - 0.6
-        box(METAL[5], left, min(c[1] for c in sheet) - 0.6, max(c[2] for c in sheet) + 0.6,
-            max(c[3] for c in sheet) + 0.6)
-        via(left + 0.3, min(c[1] for c in sheet) - 0.3, 4, 5)
-        lane_pins.append(Pin("VSS", left + 0.3, min(c[1] for c in sheet) - 0.3, level=4))
+        low = min(c[1] for c in sheet) - 0.6
+        box(METAL[5], left - 1.4, low, max(c[2] for c in sheet) + 0.6, max(c[3] for c in sheet) + 0.6)
+        via(left - 0.8, low + 0.5, 4, 5)
+        lane_pins.append(Pin("VSS", left - 0.8, low + 0.5, level=4))
     if c0_caps:
         # the c0 caps of a row under one TopMetal1 sheet, with an arm out to the spine
         right = max(c[2] for c in c0_caps) + 0.1
         low, high = min(c[1] for c in c0_caps) - 0.1, max(c[3] for c in c0_caps) + 0.1
         box(METAL[6], min(c[0] for c in c0_caps) - 0.1, low, right, high)
         box(METAL[6], right - 0.1, (low + high) / 2 - 1.0, SPINE_X + 1.5, (low + high) / 2 + 1.0)
-    if "c0" in lane_y:
-        via(SPINE_X, collector_y, 4, 6)
-        lane_pins.append(Pin("c0", SPINE_X, collector_y, level=4))
     reach = {net: corridor_x[net] for net in lane_y if net in corridor_x}
-    if "pre" in lane_y:
-        reach["pre"] = PRE_X
-        pre_y.append(lane_y["pre"])
     route(lane_pins, lane_y, reach)
     for net, y in lane_y.items():
         if net in corridor_x:
             corridor_y.setdefault(net, []).append(y)
-    top_edge = max(c[3] for c in c0_caps + sheet)
-    return top_edge + 0.7
+    return max(c[3] for c in c0_caps + sheet) + 0.7
 
 
 ARRAY_BOTTOM = channel_top + 9.0
@@ -729,7 +745,7 @@ row_pins.append(Pin("c0", SPINE_X, spine_bottom, level=4))
 for net, x in corridor_x.items():
     levels = corridor_y.get(net)
     if not levels:
-        raise SystemExit(f"corridor net {net} reaches no row")
+        fail(f"corridor net {net} reaches no row")
     if net in channel_y:
         row_pins.append(Pin(net, x, max(levels), level=4))
     else:
@@ -790,17 +806,17 @@ for net in PORTS + list(PROBED):
     if net in labelled:
         continue
     if net not in spans:
-        raise SystemExit(f"port {net} has no track to label")
+        fail(f"port {net} has no track to label")
     xs = spans[net]
     label(3, net, max(xs) if net in ("SC0", "STAP") else min(xs), channel_y[net])
     labelled.add(net)
 missing = sorted(set(PORTS) - labelled)
 if missing:
-    raise SystemExit("ports with no label: " + " ".join(missing))
+    fail("ports with no label: " + " ".join(missing))
 
 missing = sorted(set(DEVICES) - drawn)
 if missing:
-    raise SystemExit("not drawn: " + " ".join(missing))
+    fail("not drawn: " + " ".join(missing))
 
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUTPUT))
