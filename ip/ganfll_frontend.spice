@@ -22,15 +22,15 @@ xmdisdum r0b DISB r0b VSS sg13_lv_nmos w=3u l=0.13u
 * fixed part of C0
 * Each fast-range cap is two halves, drawn on either side of its middle copy so that a linear
 * gradient moves the fast part and the copies alike. A half keeps the whole's area and perimeter charge.
-xcfixa c0 VSS cap_cmim w=21.625u l=21.625u  $ C0 is 2.0 pF in all at code 0x800
-xcfixb c0 VSS cap_cmim w=21.625u l=21.625u
+xcfixa c0 VSS cap_cmim w=19.29u l=19.29u  $ C0 is 2.0 pF in all at code 0x800
+xcfixb c0 VSS cap_cmim w=19.29u l=19.29u
 
 * coarse bank, FT[11:6]
 * The bottom plate of an off bit floats. It is tied to C0 through pre during reset, so it carries
 * no charge and follows C0 without going below ground, and the T-switch keeps it from leaking.
 xmpre c0 RSTB pre VDD sg13_lv_pmos w=0.3u l=0.13u
-xcc0a c0 cb0 cap_cmim w=2.345u l=2.345u  $ 17.2 fF LSB, 0.85% of the period
-xcc0b c0 cb0 cap_cmim w=2.345u l=2.345u
+xcc0a c0 cb0 cap_cmim w=2.36u l=2.36u  $ 17.2 fF LSB, 0.85% of the period
+xcc0b c0 cb0 cap_cmim w=2.36u l=2.36u
 xmc0 cb0 FT6 cm0 VSS sg13_lv_nmos w=0.16u l=0.13u
 xmcg0 cm0 FT6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u
 xmcp0 cm0 FT6 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -47,8 +47,8 @@ xmc2 cb2 FT8 cm2 VSS sg13_lv_nmos w=0.62u l=0.13u
 xmcg2 cm2 FT8 VSS VSS sg13_lv_nmos w=0.62u l=0.13u
 xmcp2 cm2 FT8 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmcr2 pre FT8 cb2 VDD sg13_lv_pmos w=0.15u l=0.13u
-xcc3a c0 cb3 cap_cmim w=6.72u l=6.72u
-xcc3b c0 cb3 cap_cmim w=6.72u l=6.72u
+xcc3a c0 cb3 cap_cmim w=6.705u l=6.705u
+xcc3b c0 cb3 cap_cmim w=6.705u l=6.705u
 xmc3 cb3 FT9 cm3 VSS sg13_lv_nmos w=1.25u l=0.13u
 xmcg3 cm3 FT9 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 xmcp3 cm3 FT9 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -71,7 +71,7 @@ xmcr5 pre FT11 cb5 VDD sg13_lv_pmos w=0.15u l=0.13u
 * 0.6 V and a floating bottom plate would follow it below ground.
 xcsera c0 f cap_cmim w=4.005u l=4.005u  $ fine span 1.07 coarse steps
 xcserb c0 f cap_cmim w=4.005u l=4.005u
-xcfine f VSS cap_cmim w=4.635u l=4.635u  $ largest fine step 0.04% at 0x800
+xcfine f VSS cap_cmim w=4.17u l=4.17u  $ largest fine step 0.04% at 0x800
 xmfrst f RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.3u
 xmfin0 ftb0 FT0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmfip0 ftb0 FT0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
