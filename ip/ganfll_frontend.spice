@@ -35,32 +35,32 @@ xmc0 cb0 FT6 cm0 VSS sg13_lv_nmos w=0.16u l=0.13u
 xmcg0 cm0 FT6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u
 xmcp0 cm0 FT6 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmcr0 pre FT6 cb0 VDD sg13_lv_pmos w=0.15u l=0.13u
-xcc1a c0 cb1 cap_cmim w=3.335u l=3.335u
-xcc1b c0 cb1 cap_cmim w=3.335u l=3.335u
+xcc1a c0 cb1 cap_cmim w=3.310u l=3.310u
+xcc1b c0 cb1 cap_cmim w=3.310u l=3.310u
 xmc1 cb1 FT7 cm1 VSS sg13_lv_nmos w=0.31u l=0.13u
 xmcg1 cm1 FT7 VSS VSS sg13_lv_nmos w=0.31u l=0.13u
 xmcp1 cm1 FT7 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmcr1 pre FT7 cb1 VDD sg13_lv_pmos w=0.15u l=0.13u
-xcc2a c0 cb2 cap_cmim w=4.735u l=4.735u
-xcc2b c0 cb2 cap_cmim w=4.735u l=4.735u
+xcc2a c0 cb2 cap_cmim w=4.685u l=4.685u
+xcc2b c0 cb2 cap_cmim w=4.685u l=4.685u
 xmc2 cb2 FT8 cm2 VSS sg13_lv_nmos w=0.62u l=0.13u
 xmcg2 cm2 FT8 VSS VSS sg13_lv_nmos w=0.62u l=0.13u
 xmcp2 cm2 FT8 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmcr2 pre FT8 cb2 VDD sg13_lv_pmos w=0.15u l=0.13u
-xcc3a c0 cb3 cap_cmim w=6.705u l=6.705u
-xcc3b c0 cb3 cap_cmim w=6.705u l=6.705u
+xcc3a c0 cb3 cap_cmim w=6.615u l=6.615u
+xcc3b c0 cb3 cap_cmim w=6.615u l=6.615u
 xmc3 cb3 FT9 cm3 VSS sg13_lv_nmos w=1.25u l=0.13u
 xmcg3 cm3 FT9 VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 xmcp3 cm3 FT9 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmcr3 pre FT9 cb3 VDD sg13_lv_pmos w=0.15u l=0.13u
-xcc4a c0 cb4 cap_cmim w=9.525u l=9.525u
-xcc4b c0 cb4 cap_cmim w=9.525u l=9.525u
+xcc4a c0 cb4 cap_cmim w=9.380u l=9.380u
+xcc4b c0 cb4 cap_cmim w=9.380u l=9.380u
 xmc4 cb4 FT10 cm4 VSS sg13_lv_nmos w=2.50u l=0.13u
 xmcg4 cm4 FT10 VSS VSS sg13_lv_nmos w=2.50u l=0.13u
 xmcp4 cm4 FT10 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmcr4 pre FT10 cb4 VDD sg13_lv_pmos w=0.15u l=0.13u
-xcc5a c0 cb5 cap_cmim w=13.49u l=13.49u
-xcc5b c0 cb5 cap_cmim w=13.49u l=13.49u
+xcc5a c0 cb5 cap_cmim w=13.285u l=13.285u
+xcc5b c0 cb5 cap_cmim w=13.285u l=13.285u
 xmc5 cb5 FT11 cm5 VSS sg13_lv_nmos w=5u l=0.13u  $ 280 ohm with xmcg5, 0.15 ns with cc5
 xmcg5 cm5 FT11 VSS VSS sg13_lv_nmos w=5u l=0.13u
 xmcp5 cm5 FT11 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -71,7 +71,7 @@ xmcr5 pre FT11 cb5 VDD sg13_lv_pmos w=0.15u l=0.13u
 * 0.6 V and a floating bottom plate would follow it below ground.
 xcsera c0 f cap_cmim w=4.005u l=4.005u  $ fine span 1.07 coarse steps
 xcserb c0 f cap_cmim w=4.005u l=4.005u
-xcfine f VSS cap_cmim w=4.17u l=4.17u  $ largest fine step 0.04% at 0x800
+xcfine f VSS cap_cmim w=4.300u l=4.300u  $ largest fine step 0.04% at 0x800
 xmfrst f RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.3u
 xmfin0 ftb0 FT0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmfip0 ftb0 FT0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -105,51 +105,51 @@ xmf5 f ftb5 fc5 VDD sg13_lv_pmos w=0.50u l=0.13u
 * the fast one at 0x800 within 0.01%. The copied coarse caps are 0.4% smaller than the originals,
 * because the two series switches of a slow-range bit make it look larger, and the ratio then
 * holds at the extreme codes as well.
-xsfixa c0 sfix cap_cmim w=30.835u l=30.835u
-xsfixb c0 sfix cap_cmim w=30.835u l=30.835u
-xsfixc c0 sfix cap_cmim w=30.835u l=30.835u
+xsfixa c0 sfix cap_cmim w=30.865u l=30.865u
+xsfixb c0 sfix cap_cmim w=30.865u l=30.865u
+xsfixc c0 sfix cap_cmim w=30.865u l=30.865u
 xms sfix RNG sm VSS sg13_lv_nmos w=14u l=0.13u ng=4  $ 100 ohm with xmsg for 4.3 pF
 xmsg sm RNG VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4
 xmsp sm RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmsr pre RNG sfix VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc0a c0 sb0 cap_cmim w=3.325u l=3.325u
-xsc0b c0 sb0 cap_cmim w=3.325u l=3.325u
-xsc0c c0 sb0 cap_cmim w=3.325u l=3.325u
+xsc0a c0 sb0 cap_cmim w=3.475u l=3.475u
+xsc0b c0 sb0 cap_cmim w=3.475u l=3.475u
+xsc0c c0 sb0 cap_cmim w=3.475u l=3.475u
 xmsc0 sb0 RNG scm0 VSS sg13_lv_nmos w=0.16u l=0.13u
 xmscg0 scm0 RNG cb0 VSS sg13_lv_nmos w=0.16u l=0.13u
 xmscp0 scm0 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmscr0 pre RNG sb0 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc1a c0 sb1 cap_cmim w=4.725u l=4.725u
-xsc1b c0 sb1 cap_cmim w=4.725u l=4.725u
-xsc1c c0 sb1 cap_cmim w=4.725u l=4.725u
+xsc1a c0 sb1 cap_cmim w=4.805u l=4.805u
+xsc1b c0 sb1 cap_cmim w=4.805u l=4.805u
+xsc1c c0 sb1 cap_cmim w=4.805u l=4.805u
 xmsc1 sb1 RNG scm1 VSS sg13_lv_nmos w=0.31u l=0.13u
 xmscg1 scm1 RNG cb1 VSS sg13_lv_nmos w=0.31u l=0.13u
 xmscp1 scm1 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmscr1 pre RNG sb1 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc2a c0 sb2 cap_cmim w=6.705u l=6.705u
-xsc2b c0 sb2 cap_cmim w=6.705u l=6.705u
-xsc2c c0 sb2 cap_cmim w=6.705u l=6.705u
+xsc2a c0 sb2 cap_cmim w=6.755u l=6.755u
+xsc2b c0 sb2 cap_cmim w=6.755u l=6.755u
+xsc2c c0 sb2 cap_cmim w=6.755u l=6.755u
 xmsc2 sb2 RNG scm2 VSS sg13_lv_nmos w=0.62u l=0.13u
 xmscg2 scm2 RNG cb2 VSS sg13_lv_nmos w=0.62u l=0.13u
 xmscp2 scm2 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmscr2 pre RNG sb2 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc3a c0 sb3 cap_cmim w=9.505u l=9.505u
-xsc3b c0 sb3 cap_cmim w=9.505u l=9.505u
-xsc3c c0 sb3 cap_cmim w=9.505u l=9.505u
+xsc3a c0 sb3 cap_cmim w=9.460u l=9.460u
+xsc3b c0 sb3 cap_cmim w=9.460u l=9.460u
+xsc3c c0 sb3 cap_cmim w=9.460u l=9.460u
 xmsc3 sb3 RNG scm3 VSS sg13_lv_nmos w=1.25u l=0.13u
 xmscg3 scm3 RNG cb3 VSS sg13_lv_nmos w=1.25u l=0.13u
 xmscp3 scm3 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmscr3 pre RNG sb3 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc4a c0 sb4 cap_cmim w=13.465u l=13.465u
-xsc4b c0 sb4 cap_cmim w=13.465u l=13.465u
-xsc4c c0 sb4 cap_cmim w=13.465u l=13.465u
+xsc4a c0 sb4 cap_cmim w=13.375u l=13.375u
+xsc4b c0 sb4 cap_cmim w=13.375u l=13.375u
+xsc4c c0 sb4 cap_cmim w=13.375u l=13.375u
 xmsc4 sb4 RNG scm4 VSS sg13_lv_nmos w=2.50u l=0.13u
 xmscg4 scm4 RNG cb4 VSS sg13_lv_nmos w=2.50u l=0.13u
 xmscp4 scm4 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xmscr4 pre RNG sb4 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc5a c0 sb5 cap_cmim w=19.065u l=19.065u
-xsc5b c0 sb5 cap_cmim w=19.065u l=19.065u
-xsc5c c0 sb5 cap_cmim w=19.065u l=19.065u
+xsc5a c0 sb5 cap_cmim w=18.885u l=18.885u
+xsc5b c0 sb5 cap_cmim w=18.885u l=18.885u
+xsc5c c0 sb5 cap_cmim w=18.885u l=18.885u
 xmsc5 sb5 RNG scm5 VSS sg13_lv_nmos w=5u l=0.13u
 xmscg5 scm5 RNG cb5 VSS sg13_lv_nmos w=5u l=0.13u
 xmscp5 scm5 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -162,9 +162,9 @@ xmsf fs RNGB sfm VDD sg13_lv_pmos w=0.5u l=0.13u
 xmsfg sfm RNGB fs2 VDD sg13_lv_pmos w=0.5u l=0.13u
 xmsfn sfm RNGB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmsfrst fs2 RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xsfinea fs2 VSS cap_cmim w=4.635u l=4.635u
-xsfineb fs2 VSS cap_cmim w=4.635u l=4.635u
-xsfinec fs2 VSS cap_cmim w=4.635u l=4.635u
+xsfinea fs2 VSS cap_cmim w=4.445u l=4.445u
+xsfineb fs2 VSS cap_cmim w=4.445u l=4.445u
+xsfinec fs2 VSS cap_cmim w=4.445u l=4.445u
 xsf0a sft0 VSS cap_cmim w=1.145u l=1.145u
 xsf0b sft0 VSS cap_cmim w=1.145u l=1.145u
 xsf0c sft0 VSS cap_cmim w=1.145u l=1.145u

@@ -605,7 +605,7 @@ corridor_y, pre_y = {}, []
 LEVELS = {**{f"cb{bit}": 0 for bit in range(6)}, **{f"sb{bit}": 1 for bit in range(6)}, "sfix": 1,
           **{f"fc{bit}": 0 for bit in range(6)}, **{f"sft{bit}": 0 for bit in range(6)}, "fs": 0,
           "f": 1, "fs2": 1, "sfm": 2, "pre": 2, "c0": 3}
-LEVEL_PITCH = 0.8
+LEVEL_PITCH = 1.4
 
 
 def array_row(groups, shared_top, order, bottom):
@@ -649,7 +649,7 @@ def array_row(groups, shared_top, order, bottom):
             drawn.add(name)
             x = snap(x)
             mim_y = snap(center_y - length / 2)
-            middle = x + w / 2
+            middle = snap(x + w / 2)
             place(pcell("cmim", w=um(w), l=um(length)), x, mim_y)
             if upper == "c0":
                 c0_caps.append((x, mim_y, x + w, mim_y + length))
@@ -664,7 +664,7 @@ def array_row(groups, shared_top, order, bottom):
                 if lower != "VSS":
                     fail(f"{name}: a switched top plate needs its bottom plate on VSS")
                 sheet.append((x, mim_y, x + w, mim_y + length))
-                cover = max(w + 0.04, TOP_WIDTH) / 2
+                cover = max(w + 0.2, TOP_WIDTH) / 2
                 box(METAL[6], middle - cover, mim_y - 0.1, middle + cover, mim_y + length + 0.1)
                 box(METAL[6], middle - TOP_WIDTH / 2, island_y, middle + TOP_WIDTH / 2, mim_y + length / 2)
                 via(middle, island_y, 4, 6)
