@@ -1,4 +1,6 @@
 * ganfll switched RC front end
+* The cap sizes are set on the extracted layout (build/layout/ganfll_frontend.gds), whose wiring and
+* plate capacitance the schematic does not carry, so the schematic alone locks about 14% short.
 .subckt ganfll_frontend VDD VSS ENA RSTB DIS DISB SMP SMPB RNG RNGB
 + FT11 FT10 FT9 FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 TC3 TC2 TC1 TC0 SC0 STAP
 
@@ -22,14 +24,15 @@ xmdisdum r0b DISB r0b VSS sg13_lv_nmos w=3u l=0.13u
 * fixed part of C0
 * Each fast-range cap is two halves, drawn on either side of its middle copy so that a linear
 * gradient moves the fast part and the copies alike. A half keeps the whole's area and perimeter charge.
-xcfixa c0 VSS cap_cmim w=19.29u l=19.29u  $ C0 is 2.0 pF in all at code 0x800
+xcfixa c0 VSS cap_cmim w=19.29u l=19.29u  $ 2.3 pF on c0 at 0x800 with the extracted wiring
 xcfixb c0 VSS cap_cmim w=19.29u l=19.29u
 
 * coarse bank, FT[11:6]
 * The bottom plate of an off bit floats. It is tied to C0 through pre during reset, so it carries
 * no charge and follows C0 without going below ground, and the T-switch keeps it from leaking.
 xmpre c0 RSTB pre VDD sg13_lv_pmos w=0.3u l=0.13u
-xcc0a c0 cb0 cap_cmim w=2.36u l=2.36u  $ 17.2 fF LSB, 0.85% of the period
+* The bits are binary on the extracted layout, where a small bit's plate wiring is a larger share.
+xcc0a c0 cb0 cap_cmim w=2.36u l=2.36u  $ 0.82 ns LSB, 0.82% of the period
 xcc0b c0 cb0 cap_cmim w=2.36u l=2.36u
 xmc0 cb0 FT6 cm0 VSS sg13_lv_nmos w=0.16u l=0.13u
 xmcg0 cm0 FT6 VSS VSS sg13_lv_nmos w=0.16u l=0.13u
@@ -69,9 +72,10 @@ xmcr5 pre FT11 cb5 VDD sg13_lv_pmos w=0.15u l=0.13u
 * fine bank behind cser, FT[5:0]
 * The fine caps are switched at their top plates by PMOS, because f swings between VDD and about
 * 0.6 V and a floating bottom plate would follow it below ground.
-xcsera c0 f cap_cmim w=4.005u l=4.005u  $ fine span 1.07 coarse steps
+xcsera c0 f cap_cmim w=4.005u l=4.005u  $ fine span 1.03 coarse steps
 xcserb c0 f cap_cmim w=4.005u l=4.005u
-xcfine f VSS cap_cmim w=4.300u l=4.300u  $ largest fine step 0.04% at 0x800
+* cfine is smaller than designed by the wiring on f, which shrinks the span as much as cfine does
+xcfine f VSS cap_cmim w=4.300u l=4.300u  $ largest fine step 0.08% at 0x000
 xmfrst f RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.3u
 xmfin0 ftb0 FT0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmfip0 ftb0 FT0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -99,12 +103,11 @@ xcf5 fc5 VSS cap_cmim w=6.69u l=6.69u
 xmf5 f ftb5 fc5 VDD sg13_lv_pmos w=0.50u l=0.13u
 
 * slow range, three more copies of the array
-* Capacitance on c0 that does not scale (R0's body, switch junctions, wiring, the disconnected
-* copies) and the charge that C0 loses to R0 after the switch opens would make the slow period
-* short. The copies of cfix are therefore larger, trimmed so that the lock period is four times
-* the fast one at 0x800 within 0.01%. The copied coarse caps are 0.4% smaller than the originals,
-* because the two series switches of a slow-range bit make it look larger, and the ratio then
-* holds at the extreme codes as well.
+* Capacitance on c0 that does not scale (R0's body, switch junctions, the plates and wiring of the
+* floating copies) and the charge that C0 loses to R0 after the switch opens make the copies
+* differ from three times the fast part. Sizes are set on the extracted layout at typical: each
+* copied bit gives four times its fast step, and the fixed copies put T_slow/T_fast at 4.002 (0x000)
+* and 4.004 (0x800).
 xsfixa c0 sfix cap_cmim w=30.865u l=30.865u
 xsfixb c0 sfix cap_cmim w=30.865u l=30.865u
 xsfixc c0 sfix cap_cmim w=30.865u l=30.865u
