@@ -112,3 +112,43 @@ Front end
 * The half-width dummy of the plan left -3110 ppm/V on the lock period with the bench's 0.1 ns edges, and
   no dummy left +2950 ppm/V. A quarter-width dummy gives -710 ppm/V. This is to be rechecked with the
   real drivers at every corner.
+
+Layout
+------
+
+* The first drawing ran every bottom-plate net through a corridor beside the array and a channel under
+  it, about 90 fF each. An off bit's plate floats, so that capacitance sits in series with the bit and
+  is added to c0. The extracted period at 0x800 was 134 ns, and step_pct 3.4%. The switches now sit in a
+  row under their own caps, mirrored, with the floating nets on short collectors just under the plates
+  and only driven nets on lanes below the switches.
+* pre ran beside RNG and RSTB in the corridor and carried 185 fF. It is floating with the copies in the
+  fast range, so all of it loaded c0. xmpre moved into the array and pre runs on one short line per row
+  to a vertical beside the spine (42 fF).
+* With f on a lane among the driven lines (28 to 39 fF) the fine span fell to 0.7 coarse steps, a gap of
+  up to 0.5% at the coarse boundaries. f now has its own collector over the fine switches (13 fF), and
+  cfine is 4.3 µm instead of 4.635 µm, since the wiring on f shrinks the span as cfine does. The planted
+  layout fault puts f back on a lane.
+* The remaining extraction (about 185 fF on c0, mostly TopMetal1 plates and the spine, and the plates and
+  wiring of the floating copies) made the period at 0x800 15% long, and 0x000 no longer reached 100 ns
+  at the slow corner. The fixed halves are 19.29 µm instead of 21.625 µm. Each cap size was then set on
+  the extracted netlist at typical: the coarse bits binary to bit 0, cfine for a fine span of 1.03 coarse
+  steps, and each copy for four times its fast step. The schematic alone now locks about 14% short.
+* A small bit's plate wiring is a large share of it. Moving the collectors 0.6 µm further apart took
+  bit 0 from 0.846 to 0.820 ns, which put a coarse boundary at +0.096%. Every change of the drawing is
+  followed by a check of the coarse steps on the extraction.
+* The fine LSB cap (1.139 µm) is under the kit's least MIM area of 1.30 µm² (MIM.f). It is 1.145 µm, and
+  so are its copies. With fc0's own 1.9 fF its step is 45% above binary, which makes the first fine
+  step (0x000 to 0x001) the largest of the table, 0.079% at the slow corner.
+* T_slow/T_fast moves from 3.947 (fast corner) to 4.075 (slow corner) at 0x000. The MIM corners scale
+  the caps by ±10% but not the extracted wiring and plate capacitance, and the fast range carries about
+  15% of such capacitance (c0's own and the floating copies') against 3% in the slow range. No size of
+  the copies holds the ratio at all three corners. A slow-range capacitance that does not scale either
+  (a switched metal capacitor of about 1.5 pF), or much less floating plate in the fast range, would.
+  Listed as unmet.
+* At 0xFFF in the slow range no coarse bit is off, so pre floats alone, and its 30 fF to ground, which
+  every other code adds to c0 through the floating plates, drops out. The slow period at 0xFC0 and above
+  is 1 ns short, and T_slow/T_fast is 3.9952 at 0xFFF at typical while 0x000 and 0x800 hold. Listed.
+* KLayout ends a script that raises SystemExit with status 0, so a failed layout build looked like a
+  good one. The script leaves through sys.exit(1).
+* Vias came out 0.185 µm wide (V1.a) where their centres were off the 5 nm grid. Centres are snapped
+  before the via is drawn.

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and got only the
 requirements and the plan. They worked concrete cases by hand and from the kit's model files, and the plan
-was changed where a case held. A second reading of the plan and the specification added cases S1 to S4.
-This table keeps each finding, what was done about it and the run that covers it. "Run" means the named
-bench was simulated in this project, and the result column gives what it printed.
+was changed where a case held. A second reading of the plan and the specification added cases S1 to S4,
+and the review of the revised plan added R19 and the labelled nets (those of its findings that concern
+the front end's layout). This table keeps each finding, what was done about it and the run that covers
+it. "Run" means the named bench was simulated in this project, and the result column gives what it
+printed.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +90,24 @@ bench was simulated in this project, and the result column gives what it printed
      - fast_error, slow_error and mismatch_spread can pass on the schematic front end, though they are
        required with the extracted front end.
      - false pass
-     - Not built yet. signoff reports each of these rows as met or unmet "on the schematic". The front
-       end's layout, its analog configuration and the extracted front end in these benches are listed
-       in signoff/pending (frontend_layout), and fast_error and slow_error are open there anyway.
-     - Not built yet (no layout).
+     - The front end is drawn (``layout/ganfll_frontend.py``), and its ``layout`` key in
+       signoff/ganfll.toml hands every bench that lists it Magic's extraction.
+     - ``signoff sim signoff/ganfll.toml trim --corner typ`` simulates the extracted netlist. Run: step_pct
+       0.079%, 0x800 at 98.9 ns. fast_error and slow_error have not been rerun on it.
+   * - R19
+     - The floating plates of the slow-range copies load C0 in the fast range only, so the slow period comes
+       out short on the extracted front end.
+     - fails slow_error
+     - The copies are sized again on the extracted netlist, each copied bit for four times its fast step and
+       the fixed copies for the ratio at 0x000 and 0x800.
+     - ``benches/ranges.py`` in signoff/ganfll_frontend.toml, rows slow_ratio_000, _800 and _fff (3.996 to
+       4.004). Run: 4.0016, 4.0036 and 3.9952 at typical; 3.947 to 4.075 at the other corners. Unmet and
+       listed: the MIM corners scale the caps but not the extracted capacitance, and at 0xFFF pre's wiring
+       drops out of the slow range.
+   * - Smaller
+     - The benches probe v(xfe.c0) and v(xfe.tap), which are not ports, and under a layout fault only
+       labelled nets are probed.
+     - stops a fault run
+     - c0 and tap are labelled on metal in the top cell, as every port is.
+     - The layout fault (``tests/faults/frontend_fine_node_on_a_lane.patch``) runs the trim bench to its
+       figure: step_pct 0.33 to 0.38%.

@@ -22,8 +22,10 @@ target is ±0.8% from -40 to 125 °C. One pin selects a 2.5 MHz low-power range.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff run signoff/ganfll.toml`
-in the CI run of 2026-12-21 on the commit that added this table. "typ" is tt,
+The figures of this table are from the schematic, from `signoff run signoff/ganfll.toml` in the CI run
+of 2026-12-21 on the commit that added it, before the front end was drawn. Since then every bench that
+lists ganfll_frontend simulates its extracted layout, and the table has not been run again; the front
+end's own figures are in the next section. "typ" is tt,
 typical passives, 1.2 V, 27 °C; "slow" is ss, wcs, 1.08 V, -40 °C; "fast" is ff, bcs, 1.32 V, 125 °C.
 Rows that are not met, not run at every corner, or not built yet are listed in `signoff/pending`.
 
@@ -50,6 +52,31 @@ The mismatch spread combines the integrator's offset (σ 0.97 mV over the 30 sam
 ratio through the front end's slope at lock (4.10 V/µs). The jitter figure is an estimate from .noise
 of the integrator, the sampled nodes and the VCO's V-to-I; the ring's own switching devices are not in
 it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I's current noise.
+
+### Front-end layout
+
+`make layout` draws the front end into `build/layout/ganfll_frontend.gds` (`layout/ganfll_frontend.py`,
+described in `doc/frontend_layout.rst`), and `signoff run signoff/ganfll_frontend.toml` checks it
+alone on the extracted netlist. The figures below are from that run (`-j 2`) on the commit that added
+this section, except where a command is named.
+
+| Row or figure | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| DRC (kit's KLayout deck), LVS | 0 errors, match | 0, match | | | met |
+| area, extracted wiring capacitance | | 94,249 µm², 2441 fF | | | |
+| frontend_trim_step: largest step over 4096 codes | ≤ 0.1% | 0.0788% | 0.0789% | 0.0740% | met |
+| trim bracket margin around 100 ns | | 25.1% | 16.3% | 3.5% | |
+| slow_ratio_000: T_slow/T_fast at 0x000 | 3.996 to 4.004 | 4.0016 | 4.0755 | 3.9473 | unmet, listed |
+| slow_ratio_800 | 3.996 to 4.004 | 4.0036 | 4.0573 | 3.9580 | unmet, listed |
+| slow_ratio_fff | 3.996 to 4.004 | 3.9952 | 4.0412 | 3.9469 | unmet, listed |
+| layout fault (f on a lane): trim_step | must fail | 0.350% | 0.328% | 0.377% | caught |
+| CPU time, trim / ranges bench | | 127 / 36 s | 93 / 33 s | 93 / 28 s | |
+
+The whole front-end run took 720 CPU s and 6.8 minutes of wall time on two cores. The ratio rows miss
+at the slow and fast corners because the MIM corners scale the caps but not the extracted capacitance
+(see `doc/design_notes.rst`). Benches run outside signoff (`make lock`, `python3 benches/...`) still
+include the schematic of `ip/`, which now locks about 14% short of the extracted front end, since the cap
+sizes are set on the extraction.
 
 ### Design review runs
 
