@@ -23,8 +23,8 @@ devices with an M3 channel above it:
 * the sampling switches at the right-hand edge, where SC0 and STAP are labelled for the integrator.
 
 The discharge devices are mirrored, so DIS and DISB leave at the bottom of the row on their own M3
-lines and never enter the channel that carries c0 and the tap. In the channel c0 and the tap lie
-between the VDD and VSS tracks.
+lines and never enter the channel that carries c0 and the tap. c0 and the tap are the top tracks of
+the channel, over VDD, so no switched line runs beside them.
 
 Divider
 -------

@@ -477,7 +477,7 @@ def route(pins, lane_y, reach_to=None):
 POWER = ("VSS", "VDD")
 
 
-# the row under the array: discharge, R0, reset, divider with its TC segments, sampling
+# the row under the array: TC switches and segments, divider, reset, R0, discharge, sampling
 
 ROW = (
     ["ptap1"] + [f"{kind}{bit}" for bit in (3, 2) for kind in ("xmtp", "xmts", "xmtn")] + ["ptap1"]
@@ -491,7 +491,7 @@ ROW = (
     + ["ptap1", "xmstp", "xmstpd", "xmsmp", "xmsmpd", "ptap1"]
 )
 
-row_pins, row_right, mirrored_pins = strip(ROW, 0.0)
+row_pins, _, mirrored_pins = strip(ROW, 0.0)
 
 # discharge gates leave at the bottom, away from c0 and the tap
 gate_lines = {}
@@ -507,7 +507,7 @@ for index, (net, gates) in enumerate(sorted(gate_lines.items())):
     hline(3, min(g.x for g in gates) - 1.0, max(g.x for g in gates), line_y)
     label(3, net, min(g.x for g in gates) - 0.9, line_y)
 
-# Supplies flank c0 and the tap, so no switched line runs beside them.
+# c0 and the tap are the top tracks, over VDD, so no switched line runs beside them.
 CHANNEL = (
     [["VSS"], ["ENA"], ["d0"], ["d1"], ["d2"], ["d3"], ["d4"], ["d5"]]
     + [[f"TC{bit}"] for bit in range(4)] + [[f"tcb{bit}"] for bit in range(4)]
