@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT := build/layout/ganfll_frontend.gds
 
-.PHONY: all setup cosim layout layout-png lock temperature-curve crossings test clean
+.PHONY: all setup cosim layout layout-png extract lock temperature-curve crossings test clean
 
 all: cosim
 
@@ -38,12 +38,16 @@ layout-png: $(LAYOUT)
 	$(KLAYOUT) -rd gds=$(LAYOUT) -rd png=doc/frontend_layout.png \
 	  -rd note="ganfll_frontend, make layout-png at $$(git rev-parse --short HEAD)" -r layout/picture.py
 
+# the front end's netlist extracted from the layout, for runs outside signoff
+extract: $(LAYOUT)
+	signoff extract signoff/ganfll_frontend.toml ganfll_frontend
+
 # main job: the whole loop locked and trimmed at the typical corner
-lock: setup cosim
+lock: setup cosim extract
 	$(PYTHON) benches/loop.py --corner typ
 
 # the transistor temperature curve in 5 C steps at three corners, about an hour on eight cores
-temperature-curve: setup cosim
+temperature-curve: setup cosim extract
 	$(PYTHON) benches/temperature_curve.py
 	$(PYTHON) doc/plots.py temperature doc/temperature_curve.csv
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+EXTRACTED_FRONTEND = ROOT / "build" / "extracted" / "ganfll_frontend.spice"
 
 # process, res/cap corner, vdd, temp of the project's corners
 CORNERS = {
@@ -96,15 +97,19 @@ class Context:
             return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
                        env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], env.get("SIGNOFF_CORNER", "typ"),
                        env.get("SIGNOFF_SEED") or None)
-        # outside signoff: the project's own header and every block in ip/
+        # Outside signoff: the project's own header, every block in ip/, and the drawn front end as
+        # `make extract` leaves it, since its cap sizes are set on the extraction.
         corner = corner or env.get("GANFLL_CORNER", "typ")
         workdir = Path(env.get("GANFLL_RUN_DIR") or tempfile.mkdtemp(prefix=f"ganfll_{corner}_"))
         workdir.mkdir(parents=True, exist_ok=True)
         header = workdir / "header.spice"
         header.write_text(corner_header(corner))
+        if not EXTRACTED_FRONTEND.is_file():
+            raise SimulationError(f"no {EXTRACTED_FRONTEND.relative_to(ROOT)}: run make extract first")
+        blocks = [path for path in sorted((ROOT / "ip").glob("ganfll_*.spice"))
+                  if path.name not in ("ganfll.spice", "ganfll_frontend.spice")]
         netlist = workdir / "cells.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "ip").glob("ganfll_*.spice"))
-                                   if path.name != "ganfll.spice"))
+        netlist.write_text("".join(f".include {path}\n" for path in blocks + [EXTRACTED_FRONTEND]))
         _, _, vdd, temp = CORNERS[corner]
         return cls(header, netlist, workdir, vdd, temp, corner)
 
