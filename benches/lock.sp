@@ -5,7 +5,7 @@ ganfll lock from an enable step with no initial condition, then a small trim ste
 .param ft=2048 tc=8 range_bit=0 t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
 .csparam supply={vdd}
-.tran 0.5n 10u 0 0.5n uic
+.tran 1n 10u 0 1n uic
 .control
 save v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4) v(xdut.lrst)
 stop when time > 7u when v(xdut.lrst) > 0.5

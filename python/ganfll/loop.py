@@ -23,9 +23,11 @@ def update_s(range_bit):
 
 
 def step_limit_s(range_bit):
-    """Largest time step: 1 ns in the fast range moved the locked period by about 0.01% against
-    0.5 ns, where 2 ns moved it 0.03% and left 0.05 ns of numerical jitter on each period."""
-    return 4e-9 if range_bit else 1e-9
+    """Largest time step, 1 ns in both ranges. In the fast range 1 ns moved the locked period by about
+    0.01% against 0.5 ns, where 2 ns moved it 0.03% and left 0.05 ns of numerical jitter on each
+    period. In the slow range, with the discharge flip-flop and the extracted front end, the update
+    frequency wandered by 0.3% (2 ns) and 0.5% (4 ns) once locked, and settled within 0.01% at 1 ns."""
+    return 1e-9
 
 
 def deck(ft, tc, range_bit, t_stop_s):
