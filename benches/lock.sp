@@ -1,15 +1,20 @@
 ganfll lock from an enable step with no initial condition, then a small trim step
 * The codes are mid-scale and the typical TC code: lock is judged against the loop's own final frequency.
-* Once locked, FT4 is set at the start of a reset phase, 16 fine steps (about 0.5%), and the loop gain
-* comes from the small-signal settling that follows.
+* Once locked, FT4 is set in the gap after an integration, 16 fine steps (about 0.5%), so the next
+* reset charges the new bank in full, and the loop gain comes from the small-signal settling that follows.
 .param ft=2048 tc=8 range_bit=0 t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
 .csparam supply={vdd}
 .tran 1n 10u 0 1n uic
 .control
-save v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4) v(xdut.lrst)
-stop when time > 7u when v(xdut.lrst) > 0.5
+save v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4)
+* stop at the start of an integration after 7 us, then 65 ns later in the gap h7 that follows it
+stop when time > 7u when v(xdut.lint) > 0.5
 run
+delete all
+let gap = time[length(time) - 1] + 65n
+stop when time > $&gap
+resume
 delete all
 alter vft4 dc = $&supply
 resume

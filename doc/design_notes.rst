@@ -142,7 +142,25 @@ Whole loop
   for the loop gain.
 * A 2 ns step limit left 0.05 ns of numerical jitter on every VCO period and moved the locked period by
   about 0.03% against 0.5 ns (typical corner, 14 periods). 1 ns gave 0.027 ns and 0.01% for 17% less CPU
-  time than 0.5 ns, so loop runs use 1 ns (4 ns in the slow range) and the lock bench 0.5 ns.
+  time than 0.5 ns, so loop runs and the lock bench use 1 ns.
+* With the discharge flip-flop and the extracted front end, the slow range at 4 ns (and at 2 ns) never
+  settled: the update frequency wandered by 0.5% (0.3%) once locked, and 2 ns at 1.32 V stopped with
+  'timestep too small'. At 1 ns it settled within 0.01% (typical, FT 2122). Before the flip-flop, on the
+  schematic, 4 ns had agreed with 1 ns within 0.005%. The slow range now runs at 1 ns too, which doubles
+  its cost an update.
+* The whole loop stopped with 'timestep too small' at the fast corner (FT 3733, 1.9 us after the start)
+  and at one point of the typical sweep, on the extracted front end. rshunt=1e12 (1 pA/V to ground on
+  every node) let the same run through, and signoff's options carry it now. A run that still stops so is
+  run again from the start with half the step limit.
+* The loop bench, the fast and slow benches each built the whole trim table (64 fine codes through the
+  drivers, about 270 CPU s a corner under load) only to choose a first code. They simulate every eighth
+  fine code now and interpolate, since the loop run measures its own offset; the trim bench keeps all 64.
+* The first CI run with every corner took 14,660 CPU s and 40 minutes on 8 cores, against 10,000 and 30.
+  The slow sweeps at 1 ns were most of it. A transient that steps the supply and the pin drivers from
+  1.2 V to 1.08 and 1.32 V, to save the start-ups of a temperature's other two points, was tried at
+  typical (FT 2116): each step kicked the loop by 5 to 12% for a few updates, and it took six to eight
+  updates to come back within 0.05%, against twelve for a run from EN. It was dropped, and every point
+  runs from its own start.
 
 Front end
 ---------

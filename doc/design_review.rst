@@ -83,6 +83,66 @@ the result column gives what it printed.
      - margin
      - The VCO's V-to-I device is twice as long, so the loop locks higher, and the boost device is 0.6u/4u.
      - ``benches/integrator.py`` (integrator_gain_at_lock) and ``benches/vco.py`` (vco_lock_above_low_end) at every corner. Run: the loop locks at 0.361 V there with 70.6 dB of gain (65.5 dB at 0.288 V before). The integrator keeps 70 dB only above about 0.34 V, listed.
+   * - R10
+     - At typical, FT 0x800 and TC 8, the loop locked 0.27% below the period of its own front-end table.
+     - fails model_agreement, adds to the supply rows
+     - The front-end benches drive the switches through ganfll_drivers and the discharge flip-flop, as
+       the loop does (the table had bench inverters). The 0.27% was the real drivers' charge and timing,
+       which the table lacked; the window's skew is only -2 ps.
+     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run: see the README's table.
+   * - R15
+     - The dummy follower sits 15 mV above VCTRL in the locked loop, so OUT jumps at every gating edge.
+     - margin, adds to R11
+     - None yet. In the locked loop at typical (schematic front end) DUMMY was 13.5 mV above VCTRL, and
+       SC0 - STAP averaged +0.22 mV during h6 while C0 - tap was +0.1 mV before sampling.
+     - Run once outside CI (a whole-loop run at 0x800 with the integrator's nodes saved). Listed with R11.
+   * - R16
+     - RDY stays high through a range change.
+     - fails the user's use of RDY
+     - Belongs to the phase generator's rework, not built yet.
+     - Not built yet. Listed in signoff/pending with the logic rows.
+   * - R17
+     - INT and SMP are decoded from the period counter with the clock level and pulse at every h7-to-h0
+       edge in silicon.
+     - fails in silicon
+     - Belongs to the phase generator's rework, not built yet. The discharge window no longer depends on
+       the decode: the flip-flop takes both of its edges from the VCO (S2).
+     - Not built yet (needs the flow's netlist and a gate-level simulation).
+   * - R18
+     - The corners did not fit in CI at the first cut's cost.
+     - margin
+     - Loop gain near 1 (C_INT 1.25 pF), runs of about twelve updates measured over three, a 1 ns step
+       limit in both ranges, and CPU goals for the command benches.
+     - .ci/run prints the whole run's CPU time; the figures are in the README.
+   * - R20
+     - The loop-gain measure (ratios of consecutive update errors within 2e-4 to 2e-2) cannot see a gain
+       near 1.
+     - fails lock_time and loop_stability
+     - The lock bench steps FT4 by 16 fine codes once locked, and the gain is the least-squares ratio of
+       the errors of the still periods before each integration, which takes a step into the floor too.
+     - ``tests/test_measure.py`` and ``tests/test_lock.py`` at L = 0.3 to 1.4, 1 - L = 0.1 and -0.2
+       among them, a slew start, one step into the floor and garbled input; lock bench at every corner.
+   * - R21
+     - Neither kind of supply term fits its share, and the flip-flop acts on neither.
+     - fails supply_sensitivity_fast
+     - See R11's run. The dummy alone cannot zero the fixed term on the extracted front end: at typical
+       its width moved the front end's fixed term from -3198 (3 um) to -2385 (6 um) and -2201 ppm/V
+       (12 um).
+     - Front end alone through the drivers at 1.08, 1.2 and 1.32 V in both ranges, run outside CI.
+   * - R22
+     - The CPU table was costed at the fast machine's rate and left out the faults.
+     - margin
+     - Not built: the three supplies of a temperature do not share a stepped transient. Tried at typical,
+       a step of the supply and the pin drivers kicked the loop by 5 to 12%, and it needed six to eight
+       updates to settle within 0.05% against twelve for a run from EN, so every point runs from its own
+       start.
+     - .ci/run's CPU total, in the README.
+   * - R23
+     - RST and INT cannot come from single flip-flops, since each starts on a rising edge and ends on a
+       falling one.
+     - blocks the logic as written
+     - Belongs to the phase generator's rework, not built yet.
+     - Not built yet.
    * - S1
      - The slow range was signed off with its own trim code, but the chip has one FT code for both ranges.
        Capacitance on C0 that does not scale by four leaves the slow period about 0.75% short.

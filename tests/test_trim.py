@@ -134,3 +134,20 @@ def test_tc_slope_and_best_code():
     assert bench.best_code(200.0, 100.0) == 15
     with pytest.raises(ValueError):
         bench.best_code(10.0, 10.0)
+
+
+def test_fine_codes_every_eighth_and_the_last():
+    assert trim.fine_codes(8) == [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    assert trim.fine_codes(1) == list(range(64))
+    with pytest.raises(ValueError):
+        trim.fine_codes(0)
+
+
+def test_fill_fine_interpolates_between_simulated_codes():
+    simulated = {0: 100.0, 8: 108.0, 63: 163.0}
+    filled = trim.fill_fine(simulated)
+    assert len(filled) == 64
+    assert filled[4] == pytest.approx(104.0)
+    assert filled[35] == pytest.approx(108.0 + 27 * 55.0 / 55)
+    with pytest.raises(ValueError):
+        trim.fill_fine({8: 1.0, 63: 2.0})

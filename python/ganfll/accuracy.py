@@ -32,7 +32,7 @@ def user_trim(ctx):
     """The user's trim at 27 C and 1.2 V: TC from the front end over temperature, then FT from the trim
     table and one trimmed loop run in the fast range. Returns the TC code and the trimmed run."""
     tc = best_tc(ctx)
-    table, _ = trim.simulate(ctx, tc=tc, range_bit=0)
+    table, _ = trim.simulate(ctx, tc=tc, range_bit=0, fine_step=trim.SEARCH_FINE_STEP)
     code = trim.nearest_code(table, 1.0 / loop.TARGET_HZ)
     trimmed, _, _ = loop.trimmed(ctx, "trim", lambda c: table[c], code, tc, 0, vdd=TRIM_VDD, temp=TRIM_TEMP)
     return tc, trimmed

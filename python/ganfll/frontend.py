@@ -73,7 +73,9 @@ def start_free(vdd, range_bit):
 # served every case tried: holding the gate lines was needed at 0x01a and 0x040 at typical and at
 # TC 15 and -40 C, and broke it at 1.08 V and 27 C, where holding the latches alone served.
 START = (start_held, start_latches, start_free)
-OPERATING_POINT_FAILED = ("operating point could not be simulated", "op failed")
+# The same is done when the transient stops, which happened at one mismatch sample (typical, sample 7).
+START_FAILED = ("operating point could not be simulated", "op failed", "Transient solution failed",
+                "Timestep too small")
 
 
 def printed_fields(crossing, held):
@@ -220,7 +222,7 @@ def measure(ctx, codes, tc=8, range_bit=0, name=None, vdd=None, temp=None, disch
         except spice.SimulationError:
             log = ctx.workdir / f"{name}.log"
             text = log.read_text() if log.is_file() else ""
-            if start == len(START) - 1 or not any(marker in text for marker in OPERATING_POINT_FAILED):
+            if start == len(START) - 1 or not any(marker in text for marker in START_FAILED):
                 raise
     fields = printed_fields(crossing, held)
     longest = 1e-6 * (4 if range_bit else 1)

@@ -53,7 +53,7 @@ def figures(path, vdd, target_hz=TARGET_HZ):
     if np.count_nonzero(after) < SETTLED_UPDATES + 3:
         raise measure.MeasurementError("too few updates after the trim step")
     settled = SETTLED_UPDATES / np.sum(1.0 / update_freq[after][-SETTLED_UPDATES:])
-    # the step comes at the start of a reset, so the first integration after it sees the new code
+    # the step comes in the gap after an integration, so the first integration after it sees the new code
     errors = still_errors(time, clock, integrations[integrations > step], settled, level)
     gain = measure.loop_gain(errors)
 

@@ -30,14 +30,35 @@ def step_limit_s(range_bit):
     return 1e-9
 
 
-def deck(ft, tc, range_bit, t_stop_s):
+# A run that stops with 'timestep too small' is run again from the start with half the step limit.
+# It happened at single points of a sweep (the fast corner at FT 3733, the slow range at 2 ns), on
+# the extracted front end with the discharge flip-flop, and not at the neighbouring points.
+STEP_SCALES = (1.0, 0.5)
+NONCONVERGENCE = ("timestep too small", "transient solution failed")
+
+
+def deck(ft, tc, range_bit, t_stop_s, scale=1.0):
     """The chip from its pins; the run is stopped and resumed from the session."""
+    step = step_limit_s(range_bit) * scale
     return f"""
 .param ft={ft} tc={tc} range_bit={range_bit} t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
-.options method=gear reltol=1e-4 xtrtol=7
-.tran {step_limit_s(range_bit)} {t_stop_s} 0 {step_limit_s(range_bit)} uic
+.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+.tran {step} {t_stop_s} 0 {step} uic
 """
+
+
+def with_retry(attempt):
+    """attempt(scale) at each step scale in turn, until one does not stop for non-convergence."""
+    for scale in STEP_SCALES:
+        try:
+            result = attempt(scale)
+        except spice.SimulationError as error:
+            if scale == STEP_SCALES[-1] or not any(word in str(error).lower() for word in NONCONVERGENCE):
+                raise
+            continue
+        result["step_scale"] = scale
+        return result
 
 
 def figures(path, vdd, range_bit=0, after_s=0.0):
@@ -76,8 +97,8 @@ def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
         stop_s += UPDATES_EXTRA * update_s(range_bit)
 
 
-def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s):
-    session = spice.Session(ctx, name, deck(ft, tc, range_bit, limit_s + 1e-6), vdd=vdd, temp=temp)
+def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s, scale=1.0):
+    session = spice.Session(ctx, name, deck(ft, tc, range_bit, limit_s + 1e-6, scale), vdd=vdd, temp=temp)
     session.started = False
     session.send(f"save {WAVES}")
     return session
@@ -93,11 +114,15 @@ def run(ctx, name, ft, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
     """One loop run at a code, supply and temperature, measured once settled."""
     vdd_run = ctx.vdd if vdd is None else vdd
     limit = 0.5e-6 + limit_updates * update_s(range_bit)
-    session = open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit)
-    try:
-        result = settled(session, name, vdd_run, range_bit, first_stop_s(range_bit), limit)
-    finally:
-        session.close()
+
+    def attempt(scale):
+        session = open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit, scale)
+        try:
+            return settled(session, name, vdd_run, range_bit, first_stop_s(range_bit), limit)
+        finally:
+            session.close()
+
+    result = with_retry(attempt)
     result["code"] = ft
     return result
 
@@ -119,21 +144,30 @@ def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, te
     period = update_s(range_bit) / 4
     limit = 0.5e-6 + limit_updates * update_s(range_bit)
     cpu_before = ctx.cpu_s
-    session = open_session(ctx, name, first_code, tc, range_bit, vdd, temp, limit + 2 * SETTLE_AFTER_CODE * 4 * period)
-    try:
-        first = settled(session, f"{name}_first", vdd_run, range_bit, first_stop_s(range_bit), limit)
-        offset = 1.0 / first["freq_hz"] - period_of_code(first_code)
-        second_code = min(range(4096), key=lambda code: abs(period_of_code(code) + offset - period))
-        if second_code == first_code:
-            neighbours = [code for code in (first_code - 1, first_code + 1) if 0 <= code < 4096]
-            second_code = min(neighbours, key=lambda code: abs(period_of_code(code) + offset - period))
-        session.send(*code_bits(second_code, vdd_run))
-        switched = first["end_s"]
-        second = settled(session, f"{name}_second", vdd_run, range_bit,
-                         switched + SETTLE_AFTER_CODE * update_s(range_bit),
-                         switched + 2 * SETTLE_AFTER_CODE * update_s(range_bit), after_s=switched)
-    finally:
-        session.close()
+
+    def attempt(scale):
+        session = open_session(ctx, name, first_code, tc, range_bit, vdd, temp,
+                               limit + 2 * SETTLE_AFTER_CODE * 4 * period, scale)
+        try:
+            first = settled(session, f"{name}_first", vdd_run, range_bit, first_stop_s(range_bit), limit)
+            offset = 1.0 / first["freq_hz"] - period_of_code(first_code)
+            second_code = min(range(4096), key=lambda code: abs(period_of_code(code) + offset - period))
+            if second_code == first_code:
+                neighbours = [code for code in (first_code - 1, first_code + 1) if 0 <= code < 4096]
+                second_code = min(neighbours, key=lambda code: abs(period_of_code(code) + offset - period))
+            session.send(*code_bits(second_code, vdd_run))
+            switched = first["end_s"]
+            second = settled(session, f"{name}_second", vdd_run, range_bit,
+                             switched + SETTLE_AFTER_CODE * update_s(range_bit),
+                             switched + 2 * SETTLE_AFTER_CODE * update_s(range_bit), after_s=switched)
+        finally:
+            session.close()
+        second["code"] = second_code
+        return {"first": first, "second": second}
+
+    runs = with_retry(attempt)
+    first, second = runs["first"], runs["second"]
+    second_code = second["code"]
     first["code"], second["code"] = first_code, second_code
     # the cost of the whole-loop transient alone, scaled to the plan's 30 us
     second["cpu_s_per_30us"] = (ctx.cpu_s - cpu_before) / second["end_s"] * 30e-6

@@ -151,8 +151,8 @@ class Context:
         (self.workdir / f"{name}.log").write_text(log)
         if proc.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {name}.log")
-        for marker in ("Error", "error:", "failed!", "Transient solution failed", "timestep too small",
-                       "simulation(s) aborted", "Simulation interrupted"):
+        for marker in ("Error", "error:", "failed!", "Transient solution failed", "Timestep too small",
+                       "timestep too small", "simulation(s) aborted", "Simulation interrupted"):
             if marker in log:
                 raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
         values = parse_values(proc.stdout)
@@ -197,7 +197,7 @@ class Session:
             self.close()
             raise SimulationError(f"{self.name}: ngspice stopped before finishing, see {self.name}.log")
         output = "".join(text)
-        for problem in ("Error", "error:", "failed!", "timestep too small", "Transient solution failed"):
+        for problem in ("Error", "error:", "failed!", "Timestep too small", "timestep too small", "Transient solution failed"):
             if problem in output:
                 self.close()
                 raise SimulationError(f"{self.name}: '{problem}' in the log, see {self.name}.log")

@@ -9,6 +9,8 @@ FINE_CODES = 64
 MID = 0x800
 TOP = CODES - 1
 COARSE_BITS = tuple(FINE_CODES << bit for bit in range(6))
+# fine codes simulated for a table that only chooses the first code of a trimmed loop run
+SEARCH_FINE_STEP = 8
 
 
 def check_table(table):
@@ -65,14 +67,34 @@ def nearest_code(table, target):
     return min(range(CODES), key=lambda code: (abs(table[code] - target), code))
 
 
-def simulate(ctx, tc=8, range_bit=0):
+def fine_codes(step):
+    """Fine codes to simulate: every step-th and the last."""
+    if not 1 <= step < FINE_CODES:
+        raise ValueError(f"fine step {step} out of range")
+    return sorted(set(range(0, FINE_CODES, step)) | {FINE_CODES - 1})
+
+
+def fill_fine(simulated):
+    """Periods of all 64 fine codes, linearly interpolated between the simulated ones."""
+    known = sorted(simulated.items())
+    if known[0][0] != 0 or known[-1][0] != FINE_CODES - 1:
+        raise ValueError("the fine codes must include the first and the last")
+    return {code: interpolate(known, code) for code in range(FINE_CODES)}
+
+
+def simulate(ctx, tc=8, range_bit=0, fine_step=1):
     """Trim table of lock periods at the context's corner, with the figures the trim bench prints.
+
+    With fine_step above 1 only every fine_step-th fine code is simulated and the rest are
+    interpolated, which is enough to choose a code for a loop run that measures its own offset, but
+    not for step_pct.
 
     The fine-only codes and the coarse bits come from the crossing period. The loop locks a little
     earlier than the crossing, by an offset that we measure at the bottom, middle and top codes and
     interpolate linearly in the period. The simulated top code, not the sum, anchors the top.
     """
-    fine = frontend.periods(ctx, range(FINE_CODES), tc, range_bit, f"trim_fine_range{range_bit}")
+    fine = frontend.periods(ctx, fine_codes(fine_step), tc, range_bit, f"trim_fine_range{range_bit}")
+    fine = fill_fine(fine)
     checks = frontend.periods(ctx, list(COARSE_BITS[:-1]) + [MID, TOP], tc, range_bit,
                               f"trim_coarse_range{range_bit}")
     crossing = build_table(fine, {bit: checks[bit] for bit in COARSE_BITS})
