@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT := build/layout/ganfll_frontend.gds
 
-.PHONY: all setup cosim layout layout-png extract lock temperature-curve crossings test clean
+.PHONY: all setup cosim layout layout-png extract lock temperature-curve supply-terms crossings test clean
 
 all: cosim
 
@@ -50,6 +50,11 @@ lock: setup cosim extract
 temperature-curve: setup cosim extract
 	$(PYTHON) benches/temperature_curve.py
 	$(PYTHON) doc/plots.py temperature doc/temperature_curve.csv
+
+# the supply terms of the frequency at the typical and slow corners, outside CI
+supply-terms: setup cosim extract
+	$(PYTHON) benches/supply_terms.py --corner typ
+	$(PYTHON) benches/supply_terms.py --corner slow
 
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: setup

@@ -75,8 +75,14 @@ xena2p ENA ENAN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xena2n ENA ENAN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reset
-xrstp RSTB LRST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xrstn RSTB LRST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Three stages, because the extracted RSTB line with the reset PMOS's gate took 1.4 ns edges from one
+* 1u/0.5u inverter at the slow corner.
+xrst1p RST1 LRST VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xrst1n RST1 LRST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrst2p RST2 RST1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
+xrst2n RST2 RST1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+xrstp RSTB RST2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xrstn RSTB RST2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * sample, integrate, clamp, range
 * Each complement is driven first and the true output follows one inverter later.

@@ -73,9 +73,9 @@ def start_free(vdd, range_bit):
 # served every case tried: holding the gate lines was needed at 0x01a and 0x040 at typical and at
 # TC 15 and -40 C, and broke it at 1.08 V and 27 C, where holding the latches alone served.
 START = (start_held, start_latches, start_free)
-# The same is done when the transient stops, which happened at one mismatch sample (typical, sample 7).
-START_FAILED = ("operating point could not be simulated", "op failed", "Transient solution failed",
-                "Timestep too small")
+# The next way is also tried when a run fails in any other way: the transient stopped at one mismatch
+# sample (typical, sample 7), and at ff, bcs and -40 C DIS was high already before the clock edge
+# that should have raised it.
 
 
 def printed_fields(crossing, held):
@@ -214,17 +214,19 @@ def measure(ctx, codes, tc=8, range_bit=0, name=None, vdd=None, temp=None, disch
     crossing = discharge_ns is None
     window = DISCHARGE_NS if crossing else discharge_ns
     name = name or f"frontend_tc{tc}_range{range_bit}"
+    errors = []
     for start in range(len(START)):
         try:
             values = ctx.run(name, deck_body(supply, codes, tc, range_bit, window, crossing, held, start),
                              vdd=vdd, temp=temp)
-            break
-        except spice.SimulationError:
-            log = ctx.workdir / f"{name}.log"
-            text = log.read_text() if log.is_file() else ""
-            if start == len(START) - 1 or not any(marker in text for marker in START_FAILED):
-                raise
-    fields = printed_fields(crossing, held)
+            return entries(name, values, codes, printed_fields(crossing, held), range_bit)
+        except spice.SimulationError as error:
+            errors.append(str(error))
+    raise spice.SimulationError(f"{name}: every way to start failed: " + "; ".join(errors))
+
+
+def entries(name, values, codes, fields, range_bit):
+    """The printed figures of each code, checked: finite, periods in range, the window on its clock."""
     longest = 1e-6 * (4 if range_bit else 1)
     result = {}
     for code in codes:
