@@ -5,6 +5,7 @@ ganfll lock from an enable step with no initial condition, then a small trim ste
 .param ft=2048 tc=8 range_bit=0 t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
 .csparam supply={vdd}
+.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
 .tran 1n 10u 0 1n uic
 .control
 save v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4)

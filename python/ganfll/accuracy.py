@@ -13,8 +13,10 @@ TC_CODES = (0, 15)
 
 
 def jobs():
-    """Workers for the sweep: five on eight cores, so the eight points left after the trim take two rounds."""
-    return max(1, int(os.environ.get("GANFLL_JOBS", (os.cpu_count() or 2) // 2 + 1)))
+    """Workers for a sweep: two, unless GANFLL_JOBS says otherwise. signoff runs the benches of every
+    corner at once, and with five workers a sweep the CPU time of each bench doubled for the shared
+    cores."""
+    return max(1, int(os.environ.get("GANFLL_JOBS", 2)))
 
 
 def best_tc(ctx):

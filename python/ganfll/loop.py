@@ -7,7 +7,7 @@ from . import measure, spice
 TARGET_HZ = 10e6
 TARGET_SLOW_HZ = 2.5e6
 UPDATES_MEASURED = 3
-UPDATES_TO_LOCK = 12
+UPDATES_TO_LOCK = 10
 UPDATES_EXTRA = 2
 SETTLED_SPREAD = 5e-4
 SETTLE_AFTER_CODE = 6
@@ -105,7 +105,7 @@ def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s, scale=1.0):
 
 
 def first_stop_s(range_bit):
-    """Enable at 0.5 us, then the bias start, the 16-period clamp, three or four updates to settle and
+    """Enable at 0.5 us, then the bias start, the 16-period clamp, two or three updates to settle and
     the three measured updates."""
     return 0.5e-6 + UPDATES_TO_LOCK * update_s(range_bit)
 
