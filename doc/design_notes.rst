@@ -95,6 +95,11 @@ Drivers
 * Under signoff the same bench read -0.49 ps/V with windows spread by 0.5 ps, because the header's
   .option (reltol 1e-4, xtrtol 7) won over the deck's. The tolerances are now set with option in the
   control section, and signoff's run gives -1.47 ps/V at typical, as the run outside it did.
+* With the three-stage RSTB driver in, the window moved 5.8 ps/V at the slow corner (0.009 at fast),
+  against 5 ps/V. The master's NMOS sets the balance of the DIS delays, and its width was swept at the
+  slow corner: 0.26 um gave +16.4 ps/V, 0.30 um +5.85 and 0.35 um -6.15. At 0.31 um the drivers bench
+  (``benches/drivers_supply.py --corner``, schematic drivers, extracted front end) gives +3.73 ps/V at
+  slow, +0.80 at typical and -0.71 at fast.
 
 Whole loop
 ----------

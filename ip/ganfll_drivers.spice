@@ -27,10 +27,11 @@ xfck3p CKN VSS CK1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xfm1n LDIS CKN MASTER VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xfm1p LDIS CKP MASTER VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * The NOR drives the slave node through the slave gate at the clock edge. Its pull-down width sets
-* the balance of the DIS rise and fall delays: 0.3 um holds the window within 3 ps/V at each corner.
+* the balance of the DIS rise and fall delays: 0.31 um holds the window within 4 ps/V at each corner
+* (0.30 um gave 5.9 ps/V at the slow corner, 0.35 um -6.2 ps/V).
 xfm2pa MASTERP ENAN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xfm2pb MASTERB MASTER MASTERP VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xfm2na MASTERB MASTER VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfm2na MASTERB MASTER VSS VSS sg13_lv_nmos w=0.31u l=0.13u ng=1
 xfm2nb MASTERB ENAN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xfm3p MASTERFB MASTERB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ keeper, weak
 xfm3n MASTERFB MASTERB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
