@@ -90,6 +90,18 @@ the result column gives what it printed.
        the loop does (the table had bench inverters). The 0.27% was the real drivers' charge and timing,
        which the table lacked; the window's skew is only -2 ps.
      - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run: see the README's table.
+   * - R11
+     - The supply rows were missed with no account of their terms.
+     - fails supply_sensitivity_fast
+     - A bench of the terms (``benches/supply_terms.py``, ``make supply-terms``). Each range is run at
+       1.08 and 1.32 V on the front end alone through the drivers and in the whole loop, and the two
+       ranges are solved for fixed terms F, which shrink four times in the slow range, and relative
+       terms R (fast = F + R, slow = F/4 + R).
+     - Run outside CI at typical only, extracted front end, 3 um dummy. Front end alone: -1783 ppm/V
+       (fast range) and +615 (slow), so F = -3198 and R = +1415 ppm/V. Whole loop: -696 and +1687, so
+       F = -3177 and R = +2482. The integrator's offset gives +37 and +27 ppm/V. The loop adds no fixed
+       term to the front end's and about +1050 ppm/V of relative terms that are not located yet. The
+       two kinds cancel in the fast range only in part. Not run at the slow or fast corner.
    * - R15
      - The dummy follower sits 15 mV above VCTRL in the locked loop, so OUT jumps at every gating edge.
      - margin, adds to R11

@@ -56,3 +56,34 @@ def test_skew_is_taken_off_the_period_and_a_wrong_window_fails():
         frontend.periods(FakeContext({"period_000": 75e-9, "skew_000": 170e-9}), [0])
     with pytest.raises(spice.SimulationError, match="clock period"):
         frontend.periods(FakeContext({"period_000": 75e-9, "skew_000": -2e-9}), [0])
+
+
+class FailingContext(FakeContext):
+    def __init__(self, values, failures):
+        super().__init__(values)
+        self.failures = failures
+
+    def run(self, name, body, vdd=None, temp=None):
+        self.decks.append(body)
+        if len(self.decks) <= self.failures:
+            raise spice.SimulationError(f"{name}: ngspice exited 1")
+        return self.values
+
+
+def test_later_starts_move_the_supply_one_millivolt_either_way():
+    values = {"period_000": 75e-9, "skew_000": 3e-12}
+    ctx = FailingContext(values, 3)
+    assert frontend.periods(ctx, [0]) == {0: 75e-9}
+    supplies = [re.search(r"^vsupply VDD 0 (.*)$", deck, re.M).group(1) for deck in ctx.decks]
+    assert supplies == ["1.2", "1.2", "1.2", "pwl(0 1.2010 1n 1.2)"]
+    ctx = FailingContext(values, 6)
+    frontend.periods(ctx, [0])
+    assert re.search(r"^vsupply VDD 0 (.*)$", ctx.decks[-1], re.M).group(1) == "pwl(0 1.1990 1n 1.2)"
+    # the nudged starts hold the latches, and the first of them the gate lines too
+    assert ".ic v(DIS)=0" in ctx.decks[3] and ".ic v(DIS)=0" not in ctx.decks[5]
+    assert "v(xdrv.q)=0" in ctx.decks[5]
+
+
+def test_every_start_failing_fails():
+    with pytest.raises(spice.SimulationError, match="every way to start failed"):
+        frontend.periods(FailingContext({"period_000": 75e-9, "skew_000": 3e-12}, 7), [0])

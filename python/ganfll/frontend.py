@@ -72,7 +72,12 @@ def start_free(vdd, range_bit):
 # point fails with NaN on every node for some codes, supplies and temperatures, and no one way
 # served every case tried: holding the gate lines was needed at 0x01a and 0x040 at typical and at
 # TC 15 and -40 C, and broke it at 1.08 V and 27 C, where holding the latches alone served.
-START = (start_held, start_latches, start_free)
+# The last four solve the operating point with the supply 1 mV off, and the supply settles to its
+# value in the first nanosecond. At TC 15, -40 C and the fast corner, and at three mismatch samples,
+# every node was NaN from the first iteration at the exact supply, while -35 and -45 C, or 1 mV more or
+# less, solved. The first measure comes after several reset cycles, which set every node again.
+START = ((start_held, 0.0), (start_latches, 0.0), (start_free, 0.0),
+         (start_held, 1e-3), (start_held, -1e-3), (start_latches, 1e-3), (start_latches, -1e-3))
 # The next way is also tried when a run fails in any other way: the transient stopped at one mismatch
 # sample (typical, sample 7), and at ff, bcs and -40 C DIS was high already before the clock edge
 # that should have raised it.
@@ -93,6 +98,8 @@ def deck_body(vdd, codes, tc, range_bit, discharge_ns=DISCHARGE_NS, crossing=Tru
     scale = 4.0 if range_bit else 1.0
     half = vdd / 2
     cycles = CYCLES if held else 1
+    start_lines, nudge = START[start]
+    supply = f"pwl(0 {vdd + nudge:.4f} 1n {vdd})" if nudge else f"{vdd}"
     # The operating point fails with the default iteration limit and no shunts, because the off
     # plates and f float. rshunt adds 1 pA/V to every node, well below the block's own leakage.
     # The direct solve never converges, so it is skipped, and gmin is stepped by 3 rather than 10
@@ -106,7 +113,7 @@ def deck_body(vdd, codes, tc, range_bit, discharge_ns=DISCHARGE_NS, crossing=Tru
         "xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u",
         ".ends bench_inverter",
         "",
-        f"vsupply VDD 0 {vdd}",
+        f"vsupply VDD 0 {supply}",
         "xfe VDD 0 ENA RSTB DIS DISB SMP SMPB RNG RNGB " + " ".join(FT_PINS) + " "
         + " ".join(TC_PINS) + " SC0 STAP ganfll_frontend",
         "xdrv VDD 0 EN LRST LDIS LSMP LINT LCLAMP LRNG CKI",
@@ -150,7 +157,7 @@ def deck_body(vdd, codes, tc, range_bit, discharge_ns=DISCHARGE_NS, crossing=Tru
 
     # the operating point with the reset on and the flip-flop cleared, as the clock's last rising
     # edge leaves it
-    lines += [""] + START[start](vdd, range_bit)
+    lines += [""] + start_lines(vdd, range_bit)
 
     # a crossing alone needs one cycle, cut short after the window
     last = (cycles - 1) * CYCLE_NS
