@@ -70,10 +70,20 @@ VCO
   spans 0.361 to 0.642 V over the corners at 1.08 and 1.32 V, and Kvco fell by about 10% to 24 to
   31 MHz/V. The loop gain that the lock bench measures at typical did not move (0.408 against
   0.409).
-* The start level puts the VCO 33% fast at ff, 125 C and 1.08 V, against 30%. The replica current
-  follows the bias current, which is highest at the fast corner, while the ring needs the least
-  current there (bcs capacitors) and needs current in proportion to VDD. Listed in
-  signoff/pending. It moves only the level from which the loop slews, which the lock row judges.
+* The start level put the VCO 33% fast at ff, 125 C and 1.08 V, against 30%, and 27% slow at ss,
+  -40 C and 1.32 V. The replica was fed from the bias alone, and the bias current is highest at
+  the fast corner, where the ring needs the least current (bcs capacitors). The ring also needs
+  its current in proportion to VDD, which the bias does not follow. The replica is now fed mostly
+  through rppd from VDD, 1.5 Mohm into VSTART and 1.0 Mohm into SR, with 0.28 uA left from the
+  bias. The feed into SR bypasses the replica's Vgs, so it does not drop at ss and -40 C, where
+  the Vgs is highest and the ring needs the most current. A PMOS switch on IBIAS opens both
+  resistors when the bias is off. The start error is now -22.9% to +22.4% at the three corners
+  and -22.7% to +20.3% at the crossings, and the VCO with its bias draws 0.6 uA more at typical
+  (9.06 against 8.47 uA at 1.2 V).
+* What is left is mostly the product of the rppd and cmim corners, which move together in the
+  kit's corners: bcs runs fast and wcs slow by about 20% for any feed of the form V/R. A feed
+  from the bias alone is worse, and rhigh in the feed made it worse again, since its temperature
+  coefficient is large.
 
 Drivers
 -------
@@ -225,7 +235,9 @@ Each block bench was run once outside CI with ``make crossings`` (``benches/cros
 schematic, at the crossings of the specification's ranges. The integrator, stability, VCO and droop
 benches run 1.08 and 1.32 V themselves and print the worse case, so the slow corner's row covers
 ss at -40 C with 1.32 V, and the fast corner's row covers ff at 125 C with 1.08 V. The bias deck ran
-at the supplies given. The typical corner is from ``signoff sim`` for comparison. Figures outside
+at the supplies given. The typical corner is from ``signoff sim`` for comparison. The start level column
+was rerun with ``benches/vco.py`` alone at the same points after the replica change (see VCO), and
+the typical row's start level is from that bench at typical. Figures outside
 their row are marked with an asterisk and listed in signoff/pending.
 
 .. list-table::
@@ -248,7 +260,7 @@ their row are marked with an asterisk and listed in signoff/pending.
      - 0.470 / 0.544 V
      - 27.7 to 31.3
      - 19.7
-     - -11.1%
+     - +4.9%
      - +0.029, -0.004
    * - ss, wcs, -40 C (1.08 and 1.32 V)
      - 0.16 us, 0.794 uA; 0.15 us, 0.815 uA
@@ -257,7 +269,7 @@ their row are marked with an asterisk and listed in signoff/pending.
      - 0.615 / 0.642 V
      - 28.0 to 28.1
      - 14.1
-     - -26.9%
+     - -22.9%
      - +0.017, -0.001
    * - ff, bcs, 125 C (1.08 and 1.32 V)
      - 0.45 us, 1.120 uA; 0.38 us, 1.174 uA
@@ -266,7 +278,7 @@ their row are marked with an asterisk and listed in signoff/pending.
      - 0.361 / 0.449 V
      - 23.9 to 26.8
      - 24.5
-     - +32.9% *
+     - +22.4%
      - +0.576 *, -0.196 *
    * - ff, wcs, 125 C (bias at 1.32 V)
      - 0.37 us, 0.896 uA
@@ -275,7 +287,7 @@ their row are marked with an asterisk and listed in signoff/pending.
      - 0.479 / 0.579 V
      - 20.7 to 24.4
      - 16.1
-     - -26.9%
+     - -22.7%
      - +0.277 *, -0.151 *
    * - ss, bcs, -40 C (bias at 1.08 V)
      - 0.13 us, 1.079 uA
@@ -284,7 +296,7 @@ their row are marked with an asterisk and listed in signoff/pending.
      - 0.511 / 0.537 V
      - 33.7 to 34.3
      - 21.6
-     - +21.7%
+     - +20.3%
      - +0.033, -0.002
 
 No block stopped working at a crossing. Before the changes noted above, the fast corner's VCO locked

@@ -54,8 +54,14 @@ xp5 CKO R4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 xn5 CKO R4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * start level replica
-* Three V-to-I units at the nominal 0.44 uA each, which cuts the output resistance to a third for C_INT.
-xmr1 VSTART IBIAS VDD VDD sg13_lv_pmos w=1.32u l=2u ng=1
+* The ring needs a current in proportion to VDD, so most of the feed comes through resistors from
+* VDD, not from the bias, which runs highest at the fast corner where the ring needs least. The
+* share into SR bypasses the replica's Vgs, which is highest at ss and cold, where the ring needs more.
+* Three V-to-I units keep the output resistance low for C_INT.
+xmr1 VSTART IBIAS VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1      $ 0.28 uA
+xmre RTOP IBIAS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       $ switch, opens with the bias off
+xrrs RTOP VSTART VSS rppd w=0.5u l=3000u b=0                 $ 1.5 Mohm
+xrrd RTOP SR VSS rppd w=0.5u l=2000u b=0                     $ 1.0 Mohm
 xmr VSTART VSTART SR VSS sg13_lv_nmos w=1.5u l=8u ng=3
 xrr SR VSS VSS rppd w=1.5u l=450u b=0
 
