@@ -52,7 +52,7 @@ the result column gives what it printed.
      - fails lock_time at ss
      - The clamp holds VCTRL at the replica start level for 16 VCO periods after EN, and the VCO runs only
        once the bias does.
-     - ``benches/lock.sp`` from EN with no initial condition at typical. Run at every corner: VCTRL 0.447 V against a start level of 0.449 V at the first integration (typical), lock in 3.9 µs (typical), 5.5 µs (slow) and 4.0 µs (fast).
+     - ``benches/lock.sp`` from EN with no initial condition at typical. Run at every corner on the extracted front end with the start level fed from VDD: VCTRL 0.508 V against a start level of 0.509 V at the first integration (typical), lock in 2.6 µs (typical), 4.7 µs (slow) and 3.9 µs (fast). ``benches/vco.py`` (vco_start_level) at every corner: -22.9% to +22.4%.
    * - R8
      - Bridges with fixed levels fake a supply term of about ±8300 ppm/V.
      - false figure

@@ -101,7 +101,7 @@ sizes are set on the extraction.
 | Case | Run | Result |
 |---|---|---|
 | R1, divider TC | `benches/frontend_tc.py`, typical, TC 0 and 15 | slope +60.7 and -60.2 ppm/K, best code 8 |
-| R7, start level | `benches/lock.sp` from EN, no initial condition | VCTRL 0.447 V against VSTART 0.449 V at the first integration (typ) |
+| R7, start level | `benches/lock.sp` from EN, no initial condition | VCTRL 0.508 V against VSTART 0.509 V at the first integration (typ) |
 | R8, R12, S2, discharge window | `benches/drivers_supply.py` with the discharge flip-flop, every corner, 1.08 and 1.32 V, run outside CI | window -1.47 ps/V (typical), +0.79 ps/V (slow), -3.05 ps/V (fast) against 5; DIS and DISB edges 68 to 79 ps |
 | R10, front-end table | `benches/trim.py` with the switches driven through ganfll_drivers, run outside CI | lock period at 0x800, TC 8, typical: 100.006 ns before, 100.278 ns after |
 | R9, CPU time | cpu_s of every command bench, table below | unmet for the loop and slow benches |
