@@ -14,7 +14,7 @@ TC = 8
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     held, before = {}, {}
     for vdd in SUPPLIES:
         label = f"{vdd:.2f}".replace(".", "v")

@@ -27,7 +27,7 @@ def best_code(slope_low, slope_high):
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     slopes = {}
     for tc in CODES:
         period_by_temp = {temp: frontend.lock_period(ctx, 0x800, tc, 0, ctx.vdd, temp) for temp in TEMPERATURES}

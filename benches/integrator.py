@@ -24,7 +24,7 @@ FIGURES = {
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     gains, low_margins, high_margins = {}, {}, {}
     for vdd in SUPPLIES:
         label = f"{vdd:.2f}".replace(".", "v")

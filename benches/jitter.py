@@ -131,7 +131,7 @@ def spectrum(path):
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
 
     ctx.run("rc_noise", RC_CHECK)
     freq, density = spectrum(ctx.workdir / "rc_noise.txt")

@@ -24,7 +24,7 @@ def offset_v(ctx):
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     sample = frontend.measure(ctx, [trim.MID], TC, 0, "divider_sample")[trim.MID]
 
     # the same front end without mismatch gives the nominal tap and the slope at lock

@@ -18,7 +18,7 @@ def lock_periods(ctx, range_bit):
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     table = ranges.ratios(lock_periods(ctx, 0), lock_periods(ctx, 1))
     for code, value in table.items():
         print(f"ratio_{code:03x} = {value:.5f}")

@@ -117,7 +117,7 @@ def control(vdd, vctrl, name):
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     netlist_text = spice.expand(ctx.netlist.read_text())
     margins = {loop: {} for loop in LOOPS}
     for vdd in SUPPLIES:

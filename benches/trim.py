@@ -12,7 +12,7 @@ TARGET = 100e-9
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     table, extra = trim.simulate(ctx)
     print(f"period_000_ns = {table[0] * 1e9:.4f}")
     print(f"period_800_ns = {table[trim.MID] * 1e9:.4f}")

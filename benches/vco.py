@@ -14,7 +14,7 @@ VCTRL_HEADROOM = 0.35
 
 
 def main():
-    ctx = spice.Context.from_env()
+    ctx = spice.Context.from_args(__doc__)
     low, high, top, start, ratio, gain = {}, {}, {}, {}, {}, {}
     for vdd in SUPPLIES:
         label = f"{vdd:.2f}".replace(".", "v")

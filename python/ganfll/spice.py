@@ -1,5 +1,6 @@
 """ngspice runs for the command benches, inside signoff or outside it."""
 
+import argparse
 import os
 import re
 import resource
@@ -89,6 +90,15 @@ class Context:
         self.seed = seed
         self.cpu_s = 0.0
         self.workdir.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_args(cls, description, argv=None):
+        """The context of a bench that takes no arguments but --corner; any other argument is an error."""
+        parser = argparse.ArgumentParser(description=description)
+        parser.add_argument("--corner", choices=sorted(CORNERS),
+                            help="run outside signoff at this corner (default: GANFLL_CORNER or typ)")
+        args = parser.parse_args(argv)
+        return cls.from_env(args.corner)
 
     @classmethod
     def from_env(cls, corner=None):
