@@ -232,6 +232,13 @@ Front end
   as a first guess, skip the direct solve and step gmin by 3. A start from all nodes at 0 (uic)
   was tried and dropped: the off fine plates then start far from where they settle, and at the
   fast corner the fine span grew so that trim_step read 0.118% instead of 0.052%.
+* Even so, at TC 15, -40 C and the fast corner, and at three of the 30 mismatch samples, every node
+  was NaN from the first iteration with every start, and a transient from 0 V with the supply ramped
+  failed at its first point too. The same deck solved at -35 and -45 C, or with the supply 1 mV
+  higher or lower. The benches now also try the held and latched starts with the supply 1 mV off at
+  time zero, settling to its value within the first nanosecond, long before the first measure. That
+  solved the fast-corner point and mismatch sample 7. Samples 20 and 29 still fail with every start
+  and with the supply 3 or 10 mV off, and the device that returns NaN has not been found.
 
 Runs at the crossings
 ---------------------
