@@ -318,15 +318,32 @@ Layout
 * The fine LSB cap (1.139 µm) is under the kit's least MIM area of 1.30 µm² (MIM.f). It is 1.145 µm, and
   so are its copies. With fc0's own 1.9 fF its step is 45% above binary, which makes the first fine
   step (0x000 to 0x001) the largest of the table, 0.079% at the slow corner.
-* T_slow/T_fast moves from 3.947 (fast corner) to 4.075 (slow corner) at 0x000. The MIM corners scale
-  the caps by ±10% but not the extracted wiring and plate capacitance, and the fast range carries about
+* T_slow/T_fast moved from 3.947 (fast corner) to 4.075 (slow corner) at 0x000. The MIM corners scale
+  the caps by ±10% but not the extracted wiring and plate capacitance, and the fast range carried about
   15% of such capacitance (c0's own and the floating copies') against 3% in the slow range. No size of
-  the copies holds the ratio at all three corners. A slow-range capacitance that does not scale either
-  (a switched metal capacitor of about 1.5 pF), or much less floating plate in the fast range, would.
-  Listed as unmet.
-* At 0xFFF in the slow range no coarse bit is off, so pre floats alone, and its 30 fF to ground, which
-  every other code adds to c0 through the floating plates, drops out. The slow period at 0xFC0 and above
-  is 1 ns short, and T_slow/T_fast is 3.9952 at 0xFFF at typical while 0x000 and 0x800 hold. Listed.
+  the copies could hold the ratio at all three corners. The ratio holds over the MIM corner only if the
+  slow range has four times the fast range's MIM and four times its other capacitance. A metal finger
+  capacitor from c0 to sfix (54 fingers on M2 to M4, left of the fixed copies in row 1, about 1.0 pF in
+  the extraction) is now switched in with the fixed copies, and the copies lost the same share of
+  MIM (xsfix 27.585 µm instead of 30.865 µm). Its capacitance is wiring, like what it balances, so the
+  split also holds if the wiring follows the MIM corner, as the kit's own cparasitic element does with
+  cap_cpara. The finger capacitor is in the extraction only, not in the schematic.
+* In the slow range at 0xFC0 and above no coarse bit is off, so pre floated alone and its 30 fF to ground
+  dropped out. pre also followed c0 only through the PMOS precharge switches, which stop conducting
+  near the end of the discharge at ss and -40 °C, so pre's share moved with the MOS corner. A 14.1 µm
+  MIM from c0 to pre (xcpre, in row 1) now carries pre along with c0 at every code and corner.
+* At ff and 125 °C T_slow/T_fast at 0x000 rose by 0.016 while both alone moved it by less than 0.001.
+  In the slow range the pull-up of the copy T-switch (xmscp) of every off bit leaks from VDD into the
+  joined plates, which slows the discharge in that range only. These pull-ups are 0.15 µm / 1 µm now,
+  which took the rise at ff and 125 °C from 0.016 to 0.006.
+* After these changes the remaining corner terms are about +0.003 at the slow corner (mostly -40 °C and
+  the ss MOS junctions on c0), and at 0xFFF -0.004 at the fast corner, because the copied bits carry a
+  little more MIM than four times their share. The fixed copies, bit 5's copy (18.88 µm) and bit 4's
+  copy (13.35 µm) were set on the extraction to center the three codes between the corners.
+* The trim and range benches of signoff/ganfll_frontend.toml stopped with an unknown subcircuit once
+  they drove the switches through ganfll_drivers, because the configuration handed them the front end
+  alone. It now lists ganfll_drivers as a cell without a layout, so those rows are judged on the
+  extracted front end with the drivers' schematic, which signoff does not sign off.
 * KLayout ends a script that raises SystemExit with status 0, so a failed layout build looked like a
   good one. The script leaves through sys.exit(1).
 * Vias came out 0.185 µm wide (V1.a) where their centres were off the 5 nm grid. Centres are snapped

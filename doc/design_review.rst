@@ -177,12 +177,15 @@ the result column gives what it printed.
      - The floating plates of the slow-range copies load C0 in the fast range only, so the slow period comes
        out short on the extracted front end.
      - fails slow_error
-     - The copies are sized again on the extracted netlist, each copied bit for four times its fast step and
-       the fixed copies for the ratio at 0x000 and 0x800.
+     - The copies are sized again on the extracted netlist, each copied bit for four times its fast step.
+       A metal finger capacitor from c0 to sfix (about 1.0 pF) gives the slow range four times the fast
+       range's wiring capacitance, so the ratio holds over the MIM corner. A MIM from c0 to pre keeps
+       pre's capacitance at 0xFFF, and the slow-range T-switch pull-ups are 1 µm long against leakage.
      - ``benches/ranges.py`` in signoff/ganfll_frontend.toml, rows slow_ratio_000, _800 and _fff (3.996 to
-       4.004). Run: 4.0016, 4.0036 and 3.9952 at typical; 3.947 to 4.075 at the other corners. Unmet and
-       listed: the MIM corners scale the caps but not the extracted capacitance, and at 0xFFF pre's wiring
-       drops out of the slow range.
+       4.004). Run: ``signoff run signoff/ganfll_frontend.toml`` on the extracted layout gave 3.9970,
+       3.9993 and 4.0005 at typical, 4.0000, 4.0019 and 4.0032 at the slow corner, and 4.0022, 4.0006 and
+       3.9962 at the fast corner. The rows stay open only because the bench drives the switches through
+       ganfll_drivers, which has no layout yet.
    * - Smaller
      - The benches probe v(xfe.c0) and v(xfe.tap), which are not ports, and under a layout fault only
        labelled nets are probed.

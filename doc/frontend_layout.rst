@@ -51,7 +51,7 @@ sfm, fs2, fc and sft) go upwards to short collectors just under the caps.
      - Caps
      - Switches under them
    * - 1
-     - sfixa, cfixa, sfixb, cfixb, sfixc
+     - finger capacitor, sfixa, cfixa, sfixb, cfixb, sfixc, xcpre
      - xms, xmsg, xmsr, xmsp, xmpre
    * - 2
      - bit 5: copy, half, copy, half, copy
@@ -74,6 +74,13 @@ In rows 1 to 4 the fast-range part of each group is split in two halves placed b
 of the group one centre line in y. A linear gradient then scales both alike and leaves T_slow/T_fast
 unchanged. The fine bank (rows 5 and 6) is not interleaved. Its share of C0 is about 1%.
 
+Row 1 begins with a metal finger capacitor from c0 to sfix, 54 fingers of 0.2 µm at a 0.41 µm pitch
+on M2, M3 and M4, as tall as the fixed copies. The sfix fingers hang from a bus on the copies' M3 line
+under the caps, and the c0 fingers from a bus that goes up to the row's TopMetal1 sheet. It gives the
+slow range the wiring capacitance that keeps T_slow/T_fast at four over the MIM corner (see
+doc/design_notes.rst). It is drawn from ``MOM_FINGERS`` in the script, not from the schematic, because
+wiring is not a device there.
+
 The top plates on c0 share one TopMetal1 sheet in each row, and the sheets join a TopMetal1 spine on
 the right, which lands on the channel's c0 track next to R0. A switched top plate (the fine caps) goes
 down a TopMetal1 tab to an island below its cap, and the bottom plates of those caps share one M5
@@ -90,9 +97,12 @@ fault too.
 Sizes from the extraction
 -------------------------
 
-The extraction adds about 185 fF on c0 (mostly the TopMetal1 plates and the spine), 63 fF on the
-floating fixed copies and 7 to 36 fF on each coarse bottom plate. The cap sizes in the schematic are set
-on the extracted netlist at the typical corner: the fixed part so that code 0x800 is near 100 ns
-again, the coarse bits so that they stay binary, cfine so that the fine span covers 1.03 coarse steps,
-and the copies so that each copied bit gives four times its fast step. The schematic alone therefore
-locks about 14% short, and only the extracted netlist is signed off.
+The extraction adds about 200 fF on c0 (mostly the TopMetal1 plates and the spine), 54 fF on the
+floating fixed copies, 996 fF from c0 to sfix (the finger capacitor) and 7 to 36 fF on each coarse bottom
+plate. The cap sizes in the schematic are set on the extracted netlist at the typical corner: the fixed
+part so that code 0x800 is near 100 ns again, the coarse bits so that they stay binary, cfine so that the
+fine span covers 1.03 coarse steps, and the copies so that each copied bit gives four times its fast
+step. The fixed copies and the finger count were then set together on the extraction at all three
+corners, and bits 4 and 5 of the copies moved slightly, to center T_slow/T_fast. The schematic alone
+therefore locks about 14% short, its slow range lacks the finger capacitor, and only the extracted netlist
+is signed off.

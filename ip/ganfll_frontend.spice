@@ -31,6 +31,9 @@ xcfixb c0 VSS cap_cmim w=19.29u l=19.29u
 * The bottom plate of an off bit floats. It is tied to C0 through pre during reset, so it carries
 * no charge and follows C0 without going below ground, and the T-switch keeps it from leaking.
 xmpre c0 RSTB pre VDD sg13_lv_pmos w=0.3u l=0.13u
+* In the slow range at 0xFC0 and above no off plate joins pre. xcpre then keeps pre's own
+* capacitance on c0, as the floating plates do at every other code.
+xcpre c0 pre cap_cmim w=14.1u l=14.1u
 * The bits are binary on the extracted layout, where a small bit's plate wiring is a larger share.
 xcc0a c0 cb0 cap_cmim w=2.36u l=2.36u  $ 0.82 ns LSB, 0.82% of the period
 xcc0b c0 cb0 cap_cmim w=2.36u l=2.36u
@@ -105,12 +108,14 @@ xmf5 f ftb5 fc5 VDD sg13_lv_pmos w=0.50u l=0.13u
 * slow range, three more copies of the array
 * Capacitance on c0 that does not scale (R0's body, switch junctions, the plates and wiring of the
 * floating copies) and the charge that C0 loses to R0 after the switch opens make the copies
-* differ from three times the fast part. Sizes are set on the extracted layout at typical: each
-* copied bit gives four times its fast step, and the fixed copies put T_slow/T_fast at 4.002 (0x000)
-* and 4.004 (0x800).
-xsfixa c0 sfix cap_cmim w=30.865u l=30.865u
-xsfixb c0 sfix cap_cmim w=30.865u l=30.865u
-xsfixc c0 sfix cap_cmim w=30.865u l=30.865u
+* differ from three times the fast part. The MIM corners scale only the MIM, so the fixed copies
+* come with a metal finger capacitor from c0 to sfix (about 1 pF, drawn in the layout and present
+* in the extraction only) that gives the slow range four times the fast range's wiring capacitance.
+* Sizes are set on the extracted layout at typical: each copied bit gives four times its fast step,
+* and the fixed copies and the finger capacitor center T_slow/T_fast over the three corners.
+xsfixa c0 sfix cap_cmim w=27.585u l=27.585u
+xsfixb c0 sfix cap_cmim w=27.585u l=27.585u
+xsfixc c0 sfix cap_cmim w=27.585u l=27.585u
 xms sfix RNG sm VSS sg13_lv_nmos w=14u l=0.13u ng=4  $ 100 ohm with xmsg for 4.3 pF
 xmsg sm RNG VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4
 xmsp sm RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -120,42 +125,43 @@ xsc0b c0 sb0 cap_cmim w=3.475u l=3.475u
 xsc0c c0 sb0 cap_cmim w=3.475u l=3.475u
 xmsc0 sb0 RNG scm0 VSS sg13_lv_nmos w=0.16u l=0.13u
 xmscg0 scm0 RNG cb0 VSS sg13_lv_nmos w=0.16u l=0.13u
-xmscp0 scm0 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* L = 1 um, because in the slow range this pull-up leaks into the plates of every off bit
+xmscp0 scm0 RNG VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmscr0 pre RNG sb0 VDD sg13_lv_pmos w=0.15u l=0.13u
 xsc1a c0 sb1 cap_cmim w=4.805u l=4.805u
 xsc1b c0 sb1 cap_cmim w=4.805u l=4.805u
 xsc1c c0 sb1 cap_cmim w=4.805u l=4.805u
 xmsc1 sb1 RNG scm1 VSS sg13_lv_nmos w=0.31u l=0.13u
 xmscg1 scm1 RNG cb1 VSS sg13_lv_nmos w=0.31u l=0.13u
-xmscp1 scm1 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xmscp1 scm1 RNG VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmscr1 pre RNG sb1 VDD sg13_lv_pmos w=0.15u l=0.13u
 xsc2a c0 sb2 cap_cmim w=6.755u l=6.755u
 xsc2b c0 sb2 cap_cmim w=6.755u l=6.755u
 xsc2c c0 sb2 cap_cmim w=6.755u l=6.755u
 xmsc2 sb2 RNG scm2 VSS sg13_lv_nmos w=0.62u l=0.13u
 xmscg2 scm2 RNG cb2 VSS sg13_lv_nmos w=0.62u l=0.13u
-xmscp2 scm2 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xmscp2 scm2 RNG VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmscr2 pre RNG sb2 VDD sg13_lv_pmos w=0.15u l=0.13u
 xsc3a c0 sb3 cap_cmim w=9.460u l=9.460u
 xsc3b c0 sb3 cap_cmim w=9.460u l=9.460u
 xsc3c c0 sb3 cap_cmim w=9.460u l=9.460u
 xmsc3 sb3 RNG scm3 VSS sg13_lv_nmos w=1.25u l=0.13u
 xmscg3 scm3 RNG cb3 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmscp3 scm3 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xmscp3 scm3 RNG VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmscr3 pre RNG sb3 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc4a c0 sb4 cap_cmim w=13.375u l=13.375u
-xsc4b c0 sb4 cap_cmim w=13.375u l=13.375u
-xsc4c c0 sb4 cap_cmim w=13.375u l=13.375u
+xsc4a c0 sb4 cap_cmim w=13.35u l=13.35u
+xsc4b c0 sb4 cap_cmim w=13.35u l=13.35u
+xsc4c c0 sb4 cap_cmim w=13.35u l=13.35u
 xmsc4 sb4 RNG scm4 VSS sg13_lv_nmos w=2.50u l=0.13u
 xmscg4 scm4 RNG cb4 VSS sg13_lv_nmos w=2.50u l=0.13u
-xmscp4 scm4 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xmscp4 scm4 RNG VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmscr4 pre RNG sb4 VDD sg13_lv_pmos w=0.15u l=0.13u
-xsc5a c0 sb5 cap_cmim w=18.885u l=18.885u
-xsc5b c0 sb5 cap_cmim w=18.885u l=18.885u
-xsc5c c0 sb5 cap_cmim w=18.885u l=18.885u
+xsc5a c0 sb5 cap_cmim w=18.88u l=18.88u
+xsc5b c0 sb5 cap_cmim w=18.88u l=18.88u
+xsc5c c0 sb5 cap_cmim w=18.88u l=18.88u
 xmsc5 sb5 RNG scm5 VSS sg13_lv_nmos w=5u l=0.13u
 xmscg5 scm5 RNG cb5 VSS sg13_lv_nmos w=5u l=0.13u
-xmscp5 scm5 RNG VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xmscp5 scm5 RNG VDD VDD sg13_lv_pmos w=0.15u l=1u
 xmscr5 pre RNG sb5 VDD sg13_lv_pmos w=0.15u l=0.13u
 xssera c0 fs cap_cmim w=5.685u l=5.685u
 xsserb c0 fs cap_cmim w=5.685u l=5.685u

@@ -524,11 +524,58 @@ FINE_GAP = 2.6
 SLOT_GAP = 3.0
 
 
+# Metal finger capacitor from c0 to sfix, switched in with the fixed copies. It gives the slow range
+# four times the fast range's wiring capacitance, which the MIM corners do not scale, so
+# T_slow/T_fast holds over the MIM corner. It is wiring, so only the extraction has it.
+MOM = "mom"
+MOM_FINGERS = 54
+MOM_LAYERS = (2, 3, 4)
+FINGER_WIDTH = 0.20
+FINGER_SPACE = 0.21
+FINGER_END_GAP = 0.30
+MOM_BUS = 0.40
+
+
+def mom_width():
+    return MOM_FINGERS * (FINGER_WIDTH + FINGER_SPACE) - FINGER_SPACE
+
+
 def cap_size(name):
+    if name == MOM:
+        height = cap_size("xsfixa")[1]
+        return mom_width(), height, ("c0", "sfix")
     model, nodes, parameters = DEVICES[name]
     if model != "cap_cmim":
         fail(f"{name} is not a cap_cmim")
     return parameters["w"], parameters["l"], nodes
+
+
+def draw_mom(x, y, height):
+    """Fingers of c0 (from the top bus) and sfix (from the bottom bus) on every level of MOM_LAYERS.
+
+    Returns the centres of the bottom bus, on M3, and of the top bus.
+    """
+    width = mom_width()
+    bottom_y, top_y = y - 0.30, y + height - MOM_BUS / 2
+    for level in MOM_LAYERS:
+        box(METAL[level], x, bottom_y - MOM_BUS / 2, x + width, bottom_y + MOM_BUS / 2)
+        box(METAL[level], x, top_y - MOM_BUS / 2, x + width, top_y + MOM_BUS / 2)
+        for index in range(MOM_FINGERS):
+            left = x + index * (FINGER_WIDTH + FINGER_SPACE)
+            if index % 2:
+                box(METAL[level], left, bottom_y, left + FINGER_WIDTH, top_y - MOM_BUS / 2 - FINGER_END_GAP)
+            else:
+                box(METAL[level], left, bottom_y + MOM_BUS / 2 + FINGER_END_GAP, left + FINGER_WIDTH, top_y)
+    for level in MOM_LAYERS[:-1]:
+        half = VIA_SIZE[level] / 2
+        for bus_y in (bottom_y, top_y):
+            for index in range(int(width // 1.0)):
+                via_x = x + 0.5 + index * 1.0
+                box(VIA[level], via_x - half, bus_y - half, via_x + half, bus_y + half)
+    # c0 up to the row's TopMetal1 sheet
+    for index in range(4):
+        via(x + 1.0 + index * (width - 2.0) / 3, top_y, MOM_LAYERS[-1], 6)
+    return (x + width / 2, bottom_y), (x + width / 2, top_y)
 
 
 def cap_pitch(name, shared_top):
@@ -568,7 +615,7 @@ SLOW_FINE_ROW = ([slow_fine(bit) for bit in range(6)]
 
 # lanes under each row carry the driven nets
 ROWS = [
-    ([FIXED], True, [["VSS"], ["VDD"], ["RNG"], ["RSTB"], ["sm"]]),
+    ([([MOM], []), FIXED, (["xcpre"], [])], True, [["VSS"], ["VDD"], ["RNG"], ["RSTB"], ["sm"]]),
     ([coarse(5)], True, [["VSS"], ["VDD"], ["RNG"], ["FT11"], ["cm5"], ["scm5"]]),
     ([coarse(4), coarse(3)], True, [["VSS"], ["VDD"], ["RNG"], ["FT10"], ["FT9"], ["cm4", "cm3"], ["scm4", "scm3"]]),
     ([coarse(2), coarse(1), coarse(0)], True,
@@ -646,9 +693,15 @@ def array_row(groups, shared_top, order, bottom):
         if not shared_top:
             x += max(0.0, TOP_WIDTH - sizes[0][0]) / 2
         for name, (w, length, (upper, lower)) in zip(caps, sizes):
-            drawn.add(name)
             x = snap(x)
             mim_y = snap(center_y - length / 2)
+            if name == MOM:
+                (bus_x, bus_y), _ = draw_mom(x, mim_y, length)
+                c0_caps.append((x, mim_y, x + w, mim_y + length))
+                points.setdefault(lower, []).append((snap(bus_x), bus_y, 3))
+                x += cap_pitch(name, shared_top)
+                continue
+            drawn.add(name)
             middle = snap(x + w / 2)
             place(pcell("cmim", w=um(w), l=um(length)), x, mim_y)
             if upper == "c0":
