@@ -30,10 +30,12 @@ def step_limit_s(range_bit):
     return 1e-9
 
 
-# A run that stops with 'timestep too small' is run again from the start with half the step limit.
+# A run that stops with 'timestep too small' is run again from the start with a smaller step limit.
 # It happened at single points of a sweep (the fast corner at FT 3733, the slow range at 2 ns), on
-# the extracted front end with the discharge flip-flop, and not at the neighbouring points.
-STEP_SCALES = (1.0, 0.5)
+# the extracted front end with the discharge flip-flop, and not at the neighbouring points. At the
+# slow corner, -40 C and 1.32 V the slow range stopped at 2.05 us with the half step too, so a third
+# run takes 0.7 of the step, which puts its time points elsewhere.
+STEP_SCALES = (1.0, 0.5, 0.7)
 NONCONVERGENCE = ("timestep too small", "transient solution failed")
 
 
