@@ -37,7 +37,13 @@ def main():
         high_margins[label] = (vdd - VCTRL_HEADROOM - vctrl) * 1e3
 
         body = blocks.deck_body("integrator_gain.sp", {"vctrl": f"{vctrl:.5f}"})
-        values = ctx.run(f"integrator_{label}", body, expect=list(FIGURES), vdd=vdd)
+        try:
+            values = ctx.run(f"integrator_{label}", body, expect=list(FIGURES), vdd=vdd)
+        except spice.SimulationError:
+            # Source stepping alone missed the operating point at the slow corner and 1.32 V
+            # (VCTRL 0.642 V), where gmin stepping first finds it.
+            values = ctx.run(f"integrator_{label}_gmin", body.replace(" gminsteps=0", ""),
+                             expect=list(FIGURES), vdd=vdd)
         for key, name in FIGURES.items():
             print(f"{name.format(label)} = {values[key]:.4f}")
         gains[f"fast_{label}"] = values["dc_gain_db"]
