@@ -176,6 +176,18 @@ Whole loop
   typical (FT 2116): each step kicked the loop by 5 to 12% for a few updates, and it took six to eight
   updates to come back within 0.05%, against twelve for a run from EN. It was dropped, and every point
   runs from its own start.
+* At the fast corner the slow range rang at -40 °C: at 1.32 V the update frequency alternated between
+  +1.65% and -3.61% and never settled, and at 1.2 V it decayed by a factor of only 0.8 to 0.9 an update
+  (slow bench, FT 3629, TC 8). The slow range's gain per update is about 1.8 there, against 0.66 at
+  typical, since Gm rises at low temperature and the slow range's Gm, set by one tail unit, is a larger
+  share than a quarter at ff. Two fixes were tried outside CI and neither is in. A 0.35 µm tail unit
+  instead of 0.53 µm settled that point (-0.215%, gain about 1.4) but took the slow range's DC gain
+  to 61 dB at the slow corner, because the sink leg no longer matched the tail. With the sink leg
+  rescaled as well (tail 0.35 µm and 1.98 µm, sink legs 0.13 µm / 8 µm and 0.435 µm / 4 µm) the gain was
+  70.9 dB or more in both ranges at every corner and the fast-corner point settled at -0.236%, but at
+  the slow corner, -40 °C and 1.08 V the slow range then wandered between -0.37% and -0.54% over ten
+  updates instead of settling at -0.25%, and the boosts' phase margin fell to 50 degrees. The cause of
+  the wander is not found. slow_error stays open at the fast corner.
 
 Front end
 ---------
