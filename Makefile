@@ -49,7 +49,8 @@ lock: setup cosim extract
 # the transistor temperature curve in 5 C steps at three corners, about an hour on eight cores
 temperature-curve: setup cosim extract
 	$(PYTHON) benches/temperature_curve.py
-	$(PYTHON) doc/plots.py temperature doc/temperature_curve.csv
+	$(PYTHON) doc/plots.py temperature doc/temperature_curve_typ.csv doc/temperature_curve_slow.csv \
+	    doc/temperature_curve_fast.csv
 
 # the supply terms of the frequency at the typical and slow corners, outside CI
 supply-terms: setup cosim extract

@@ -26,27 +26,27 @@ the result column gives what it printed.
      - The discharge switch leaks the held sample at 125 °C (1 to 6% of frequency).
      - fails fast_error, slow_error
      - Small T-switch with its midpoint pulled high while off, on-resistance balanced against R2's path.
-     - ``benches/droop.py`` at every corner in signoff/ganfll.toml (frontend_droop_held, frontend_droop_before). Run at ff, 125 °C: C0 rises 0.58 mV while held and falls 0.20 mV before the discharge at 1.32 V, 0.56 and 0.16 mV at 1.08 V, against 0.1 mV. Unmet, listed. The leaking devices and a proposed fix are in doc/design_notes.rst.
+     - ``benches/droop.py`` at every corner in signoff/ganfll.toml (frontend_droop_held, frontend_droop_before). Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): held +0.011 mV and before -0.011 mV at typical, -0.002 and -0.009 mV at slow, +0.641 and -0.178 mV at fast (1.32 V; +0.602 and -0.149 mV at 1.08 V), against 0.1 mV. Unmet at the fast corner, listed. The leaking devices and the attempts are in doc/design_notes.rst.
    * - R3
      - The overlap charge of the discharge switch puts a fixed 1.8 to 4 mV on C0, -3700 to -8400 ppm/V.
      - fails supply_sensitivity_fast
      - Smaller switch and a half-width dummy driven by the complementary phase.
-     - fast.supply_ppm_per_v, run in CI at typical only: 4334 ppm/V, unmet and listed. The dummy is quarter width, not half: with the bench's 0.1 ns edges half width left -3110 ppm/V and quarter width -710 ppm/V on the front end alone. Not run at the other corners yet.
+     - supply_sensitivity_fast at every corner. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): 3672 ppm/V at typical, 6065 at slow and 1584 at fast, against 4000; unmet at the slow corner, listed. The dummy is quarter width, not half: with the bench's 0.1 ns edges half width left -3110 ppm/V and quarter width -710 ppm/V on the front end alone. The terms are in R11's row.
    * - R4
      - Slow discharge gate edges make the window grow with VDD, about +7000 ppm/V.
      - fails supply_sensitivity_fast
      - Discharge gate edges of 0.15 ns or faster; on-resistances balanced as Ron2/R2 = (Ron0/R0)/k.
-     - ``benches/drivers_supply.py`` (rows discharge_edges and driver_edges), with the VCO, bias, logic and drivers loaded by the front end, at 1.08 and 1.32 V. Run at every corner outside CI: the slowest DIS or DISB edge is 76.7 ps (typical), 78.8 ps (slow) and 67.7 ps (fast), and the slowest other driver edge 281, 370 and 231 ps. fast.supply_ppm_per_v as for R3.
+     - ``benches/drivers_supply.py`` (rows discharge_edges and driver_edges), with the VCO, bias, logic and drivers loaded by the front end, at 1.08 and 1.32 V. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): the slowest DIS or DISB edge is 71.6 ps (typical), 80.3 ps (slow) and 64.3 ps (fast), and the slowest other driver edge 305, 370 and 253 ps. supply_sensitivity_fast as for R3.
    * - R5
      - Six coarse bits of 0.7% cannot reach 10 MHz at the bcs passive corner.
      - fails lock_every_corner
      - Coarse steps of about 0.8% and a fine span of 1.1 coarse steps, about ±25% in all.
-     - trim bench at every corner in CI: the extreme codes bracket 100 ns with 13.2% (slow) and 3.8% (fast) to spare. lock_every_corner met at the fast corner (-0.003%).
+     - trim bench at every corner in CI. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): the extreme codes bracket 100 ns with 27.1% (typical), 12.9% (slow) and 5.1% (fast) to spare, and lock_every_corner is met at every corner (-0.024%, -0.013%, +0.008%).
    * - R6
      - The curvature budget was four times too small.
      - margin
      - The budget carries +0.30% one-sided; the TC step is halved to about 8 ppm/K.
-     - The 5 °C transistor curve (make target): not built yet. fast_error at typical in CI: -0.31% at -40 °C and -0.18% at 125 °C (1.2 V).
+     - ``make temperature-curve`` (doc/temperature_curve.csv), run at typical only: -0.355% at -40 °C, -0.004% at 45 °C and -0.240% at 125 °C, trimmed at 27 °C and 1.2 V. fast_error at every corner (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): worst -0.375% (typical), -0.337% (slow) and -0.374% (fast). The curve at the slow and fast corners is not run yet, listed.
    * - R7
      - The VCTRL start level does not exist while EN is low, so the loop slews from 0 V.
      - fails lock_time at ss
@@ -58,13 +58,13 @@ the result column gives what it printed.
      - false figure
      - Bridge levels from each point's VDD, thresholds at VDD/2, edges and delays of 0.1 ns. Since S2 the
        bridges no longer reach the window, which the discharge flip-flop takes from the VCO's edges.
-     - ``benches/drivers_supply.py`` (row discharge_window_supply), window less the VCO period at 1.08 and 1.32 V. Run at every corner outside CI: -1.47 ps/V (typical), +0.79 ps/V (slow) and -3.05 ps/V (fast), against 5 ps/V. The first run, through the bridges and before the flip-flop, gave -10.6 ps/V at typical. See R12 for the two instant rows.
+     - ``benches/drivers_supply.py`` (row discharge_window_supply), window less the VCO period at 1.08 and 1.32 V. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): +0.34 ps/V (typical), +2.11 ps/V (slow) and -1.13 ps/V (fast), against 5 ps/V. The first run, through the bridges and before the flip-flop, gave -10.6 ps/V at typical. See R12 for the two instant rows.
    * - R9
      - CI time was understated and could pass the 120-minute limit.
      - margin
      - Trim code from the table, the loop at that code and its neighbour, the neighbour started from the
        locked VCTRL, short faults, cpu_s printed by every command bench.
-     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs 890 to 1010 CPU s for 30 µs against the plan's 60, so the fast and slow sweeps run at typical only so far. The CPU-time rows are printed and gate nothing, since CPU time moves by a quarter from run to run. CI took 24 minutes on 8 cores. Listed.
+     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs about 16 CPU s a microsecond, and with every sweep at every corner the signoff run of ganfll.toml took about 17,000 CPU s, against 10,000 for the whole CI. The CPU-time rows are printed stretch rows and gate nothing, since CPU time moves by a quarter from run to run. Listed.
    * - R12
      - R8's run judged the on and off instants, which both follow the CMOS delay from the ring to the
        switch (-699 and -710 ps/V at typical) and can never hold 5 ps/V. Only their difference, the
@@ -89,7 +89,7 @@ the result column gives what it printed.
      - The front-end benches drive the switches through ganfll_drivers and the discharge flip-flop, as
        the loop does (the table had bench inverters). The 0.27% was the real drivers' charge and timing,
        which the table lacked; the window's skew is only -2 ps.
-     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run: see the README's table.
+     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): -0.055% (typical), +0.020% (slow) and -0.169% (fast). Unmet at typical and fast, listed; the cause of the fast corner's share is not found.
    * - R11
      - The supply rows were missed with no account of their terms.
      - fails supply_sensitivity_fast

@@ -22,36 +22,60 @@ target is ±0.8% from -40 to 125 °C. One pin selects a 2.5 MHz low-power range.
 
 ## Results
 
-The figures of this table are from the schematic, from `signoff run signoff/ganfll.toml` in the CI run
-of 2026-12-21 on the commit that added it, before the front end was drawn. Since then every bench that
-lists ganfll_frontend simulates its extracted layout, and the table has not been run again; the front
-end's own figures are in the next section. "typ" is tt,
-typical passives, 1.2 V, 27 °C; "slow" is ss, wcs, 1.08 V, -40 °C; "fast" is ff, bcs, 1.32 V, 125 °C.
-Rows that are not met, not run at every corner, or not built yet are listed in `signoff/pending`.
+The figures are from `signoff run signoff/ganfll.toml` and `signoff run signoff/ganfll_frontend.toml`
+of 2026-12-22 at commit 0678be1, which has the design of this commit (later commits changed benches
+and documents only). Every bench that lists ganfll_frontend simulates its layout as Magic extracts it,
+and the other blocks from their schematics. "typ" is tt, typical passives, 1.2 V, 27 °C; "slow" is ss,
+wcs, 1.08 V, -40 °C; "fast" is ff, bcs, 1.32 V, 125 °C. Rows that sweep temperature or supply do so at
+the corner's process and passives. Rows not met, and parts not built yet, are listed in
+`signoff/pending`.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner: loop trimmed at the corner | ±0.1% | +0.015% | -0.002% | -0.003% | met |
-| fast_error: fast range after one trim, 9 points | ±0.8% | -0.36% (worst) | not run | not run | open |
-| fast_error_tight (stretch) | ±0.4% | -0.36% (worst) | not run | not run | printed |
-| slow_error: slow range on the fast range's code, 9 points | ±0.8% | +0.28% (worst) | not run | not run | open |
-| lock_time: EN to within 0.1% | ≤ 20 µs | 3.93 µs | 5.49 µs | 4.02 µs | met |
-| loop_stability: loop gain per update | 0.2 to 1.5 | 0.67 | 0.65 | 0.45 | met |
-| mismatch_spread: 3σ of 30 samples before trim | ±1.5% | -0.72 to +0.82% | | | met |
-| supply_sensitivity_fast | ≤ 4000 ppm/V | 4334 ppm/V | not run | not run | open |
-| supply_sensitivity_slow | ≤ 4000 ppm/V | 2552 ppm/V | not run | not run | open |
-| supply_power: fast range, locked | ≤ 150 µW | 28.1 µW | | | met |
-| trim_range_down, trim_range_up | ≥ 20% | 27.07%, 27.08% | 27.10%, 27.09% | 26.93%, 26.87% | met |
-| trim_step: largest step over all 4096 codes | ≤ 0.1% | 0.085% | 0.084% | 0.052% | met |
-| bias_startup | ≤ 2 µs | 0.11 µs | 0.16 µs | 0.38 µs | met |
-| jitter (stretch), estimate from .noise | ≤ 500 ppm | 2836 ppm | 2229 ppm | 2898 ppm | printed, unmet |
+| lock_typical, lock_every_corner: loop trimmed at the corner | ±0.1% | -0.024% | -0.013% | +0.008% | met |
+| fast_error: fast range after one trim, -40/27/125 °C, 1.08/1.2/1.32 V | ±0.8% | -0.375% | -0.337% | -0.374% | met |
+| fast_error_tight (stretch) | ±0.4% | -0.375% | -0.337% | -0.374% | met |
+| slow_error: slow range on the fast range's code, same 9 points | ±0.8% | -0.343% | -0.317% | rings at -40 °C | open |
+| lock_time: EN to within 0.1% | ≤ 20 µs | 3.39 µs | 4.75 µs | 3.92 µs | met |
+| loop_stability: gain per update, fast range | 0.2 to 1.5 | 0.98 | 0.92 | 0.53 | met |
+| mismatch_spread: 3σ of 30 samples before trim | ±1.5% | -0.87 to +0.87% | | | met |
+| supply_sensitivity_fast | ≤ 4000 ppm/V | 3672 | 6065 | 1584 | open |
+| supply_sensitivity_slow | ≤ 4000 ppm/V | 3019 | 4330 | not measured | open |
+| supply_power: fast range, locked | ≤ 150 µW | 29.9 µW | | | met |
+| trim_range_down, trim_range_up | ≥ 20% | 26.04, 26.08% | 26.44, 26.48% | 25.48, 25.45% | met |
+| trim_step: largest step over all 4096 codes | ≤ 0.1% | 0.077% | 0.077% | 0.073% | met |
+| bias_startup | ≤ 2 µs | 0.10 µs | 0.16 µs | 0.38 µs | met |
+| jitter (stretch), estimate from .noise | ≤ 500 ppm | 2874 ppm | 2265 ppm | 2830 ppm | printed, unmet |
 | model_agreement, model_fast_error | ±0.1%, ±0.8% | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-The mismatch spread combines the integrator's offset (σ 0.97 mV over the 30 samples) and the divider's
-ratio through the front end's slope at lock (4.10 V/µs). The jitter figure is an estimate from .noise
-of the integrator, the sampled nodes and the VCO's V-to-I; the ring's own switching devices are not in
-it, since ngspice has no periodic noise analysis. It is dominated by the V-to-I's current noise.
+Rows of the project's own, from the same run:
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| table_agreement: loop against the front end's lock period (R10) | ±0.05% | -0.055% | +0.020% | -0.169% | open |
+| discharge_window_supply (R8, R12) | ±5 ps/V | +0.34 | +2.11 | -1.13 | met |
+| discharge_edges, driver_edges | ≤ 150 ps, ≤ 1 ns | 72, 305 ps | 80, 370 ps | 64, 253 ps | met |
+| follower, boost1, boost2 phase margin (R13) | ≥ 45° | 69.5, 65.7, 66.1° | 71.0, 68.8, 68.1° | 77.5, 63.2, 63.1° | met |
+| integrator_gain_at_lock (R14) | ≥ 70 dB | 80.5 dB | 70.8 dB | 70.6 dB | met |
+| vco_lock_above_low_end, below_high_end | ≥ 0 mV | 170, 260 mV | 315, 115 mV | 61, 369 mV | met |
+| vco_top_frequency | ≤ 25 MHz | 19.7 MHz | 14.1 MHz | 24.5 MHz | met |
+| vco_gain_low, vco_gain_high | ≥ 20.6, ≤ 38.4 MHz/V | 27.7, 31.2 | 28.0, 28.1 | 23.9, 26.8 | met |
+| vco_start_level | ±30% | +4.9% | -22.8% | +22.4% | met |
+| bias_current | 0.65 to 1.21 µA | 0.93 µA | 0.79 µA | 1.17 µA | met |
+| frontend_droop_held, frontend_droop_before (R2) | ±0.1 mV | +0.011, -0.011 mV | -0.002, -0.009 mV | +0.641, -0.178 mV | open |
+
+The integrator's figure at the slow corner (70.8 dB) is from `signoff sim signoff/ganfll.toml integrator
+--corner slow`, run after the integrator bench got its gmin fallback. In the signoff run above that bench
+found no operating point at 1.32 V. The mismatch spread combines
+the integrator's offset and the divider's ratio through the front end's slope at lock. The jitter
+figure is an estimate from .noise of the integrator, the sampled nodes and the VCO's V-to-I, since
+ngspice has no periodic noise analysis, and the ring's own switching devices are not in it.
+
+The fast range's error over temperature in 5 °C steps at typical, trimmed at 27 °C and 1.2 V
+(`make temperature-curve`, whole loop on the extracted front end, `doc/temperature_curve.csv`), runs
+from -0.355% at -40 °C to -0.004% at 45 °C and -0.240% at 125 °C. The slow and fast corners of that curve
+are not run yet.
 
 ## Running it
 
@@ -74,54 +98,60 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 ### Front-end layout
 
 `make layout` draws the front end into `build/layout/ganfll_frontend.gds` (`layout/ganfll_frontend.py`,
-described in `doc/frontend_layout.rst`), and `signoff run signoff/ganfll_frontend.toml` checks it
-alone on the extracted netlist. The figures below are from that run (`-j 2`) on the commit that added
-this section, except where a command is named.
+described in `doc/frontend_layout.rst`), and `signoff run signoff/ganfll_frontend.toml` checks it on the
+extracted netlist, with the switches driven through the schematic of ganfll_drivers. The figures are
+from that run of 2026-12-22 at commit 0678be1.
 
 | Row or figure | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| DRC (kit's KLayout deck), LVS | 0 errors, match | 0, match | | | met |
-| area, extracted wiring capacitance | | 94,249 µm², 2441 fF | | | |
-| frontend_trim_step: largest step over 4096 codes | ≤ 0.1% | 0.0788% | 0.0789% | 0.0740% | met |
-| trim bracket margin around 100 ns | | 25.1% | 16.3% | 3.5% | |
-| slow_ratio_000: T_slow/T_fast at 0x000 | 3.996 to 4.004 | 4.0016 | 4.0755 | 3.9473 | unmet, listed |
-| slow_ratio_800 | 3.996 to 4.004 | 4.0036 | 4.0573 | 3.9580 | unmet, listed |
-| slow_ratio_fff | 3.996 to 4.004 | 3.9952 | 4.0412 | 3.9469 | unmet, listed |
-| layout fault (f on a lane): trim_step | must fail | 0.350% | 0.328% | 0.377% | caught |
-| CPU time, trim / ranges bench | | 127 / 36 s | 93 / 33 s | 93 / 28 s | |
+| DRC (kit's KLayout deck), LVS | 0 errors, match | 0, match (246 devices) | | | met |
+| area, extracted wiring capacitance | | 93,273 µm², 3467 fF | | | |
+| frontend_trim_step: largest step over 4096 codes | ≤ 0.1% | 0.0775% | 0.0771% | 0.0732% | met, open |
+| trim bracket margin around 100 ns | | 27.1% | 12.9% | 5.1% | |
+| slow_ratio_000: T_slow/T_fast at 0x000 | 3.996 to 4.004 | 3.9971 | 4.0001 | 4.0023 | met, open |
+| slow_ratio_800 | 3.996 to 4.004 | 3.9993 | 4.0019 | 4.0006 | met, open |
+| slow_ratio_fff | 3.996 to 4.004 | 4.0005 | 4.0032 | 3.9962 | met, open |
+| layout fault (f on a lane): trim_step | must fail | | 0.330 to 0.377% | | caught |
+| CPU time, trim / ranges bench | | 261 / 92 s | 221 / 69 s | 208 / 62 s | |
 
-The whole front-end run took 720 CPU s and 6.8 minutes of wall time on two cores. The ratio rows miss
-at the slow and fast corners because the MIM corners scale the caps but not the extracted capacitance
-(see `doc/design_notes.rst`). Benches run outside signoff (`make lock`, `python3 benches/...`) still
-include the schematic of `ip/`, which now locks about 14% short of the extracted front end, since the cap
-sizes are set on the extraction.
+The met rows stay open because signoff does not sign off a row whose bench includes a cell with no
+layout, and ganfll_drivers is not drawn yet. The ratio holds over the MIM corners because a metal finger
+capacitor of about 1.0 pF, drawn beside the fixed range copies, gives the slow range four times the fast
+range's wiring capacitance as well as four times its MIM. That capacitor is in the layout and its
+extraction only. Benches run outside signoff (`make lock`, `python3 benches/...`) use the extracted
+front end that `make extract` leaves in `build/extracted/`.
 
 ### Design review runs
 
 | Case | Run | Result |
 |---|---|---|
 | R1, divider TC | `benches/frontend_tc.py`, typical, TC 0 and 15 | slope +60.7 and -60.2 ppm/K, best code 8 |
-| R7, start level | `benches/lock.sp` from EN, no initial condition | VCTRL 0.508 V against VSTART 0.509 V at the first integration (typ) |
-| R8, R12, S2, discharge window | `benches/drivers_supply.py` with the discharge flip-flop, every corner, 1.08 and 1.32 V, run outside CI | window -1.47 ps/V (typical), +0.79 ps/V (slow), -3.05 ps/V (fast) against 5; DIS and DISB edges 68 to 79 ps |
-| R10, front-end table | `benches/trim.py` with the switches driven through ganfll_drivers, run outside CI | lock period at 0x800, TC 8, typical: 100.006 ns before, 100.278 ns after |
-| R9, CPU time | cpu_s of every command bench, table below | unmet for the loop and slow benches |
+| R7, start level | `benches/lock.py` from EN, every corner, outside CI | VCTRL 0.508 V against VSTART 0.509 V at the first integration (typical) |
+| R8, R12, S2, discharge window | `benches/drivers_supply.py` in the signoff run above | window +0.34 ps/V (typical), +2.11 (slow), -1.13 (fast) against 5 |
+| R10, front-end table | row table_agreement in the signoff run above | -0.055% (typical), +0.020% (slow), -0.169% (fast), against 0.05% |
+| R11, supply terms | `make supply-terms`, typical only, outside CI | see doc/design_review.rst |
+| R9, R18, CPU time | cpu_s of every command bench, table below | over the plan's budget |
 
 ### CPU time
 
 | Bench | CPU per run | Bound (printed, gates nothing) | Runs in CI |
 |---|---|---|---|
-| loop (trim table, then about 15 µs of loop) | 579 to 708 s | 600 s | 3 corners |
-| whole-loop transient, scaled to 30 µs | 749 to 934 s | 60 s (the plan's) | 3 corners |
-| fast (TC search, trim, 9 loop points) | 2335 to 2509 s | 2400 s | typical |
-| slow (fast-range trim, 9 slow-range points) | 3354 to 3722 s | 2400 s | typical |
-| lock (12 µs deck) | about 460 s, from a run outside CI at 38.6 CPU s/µs (the deck prints no CPU time) | | 3 corners |
-| trim | 113 to 192 s; with ganfll_drivers 124 to 191 s, outside CI | 300 s | 3 corners |
-| mismatch, one sample | 14 to 18 s; with ganfll_drivers 13 to 15 s, outside CI | 60 s | 30 samples |
-| jitter | 49 to 63 s | 120 s | 3 corners |
-| drivers (window and edges, loop open) | 168 to 225 s, outside CI | 400 s | 3 corners |
+| fast (TC search, trim table, 9 loop points) | 1325 to 2047 s (1509 to 2338 s in CI) | 800 s | 3 corners |
+| slow (fast-range trim, 9 slow-range points) | 2329 to 2813 s (2627 and 3132 s in CI; the fast corner stops early) | 1300 s | 3 corners |
+| loop (lean trim table, then the loop at two codes) | 226 to 251 s | 300 s | 3 corners |
+| lock (12 µs from EN with a code step) | 159 to 221 s | | 3 corners |
+| trim (64 fine codes and every bank bit) | 221 to 306 s | 150 s | 3 corners, and 3 in the front end's run |
+| drivers (window and edges, loop open) | 282 to 322 s | 400 s | 3 corners |
+| mismatch, one sample | 16.8 to 17.8 s | 16 s | 30 samples and 3 corners |
+| jitter, stability, integrator, VCO, droop | 16 to 52 s each | 60 to 120 s | 3 corners |
 
-The CPU times span the last two CI runs of 2026-12-21. CPU time moves by up to a quarter from run to
-run with the machine's load (the fast bench took 2844, 2335 and 2509 s in three runs). CI (`.ci/run` on
-a clean clone) took 1449 and 1467 s of wall time on 8 cores, about 24 minutes, of which the signoff run
-is nearly all. The fast and slow sweeps are not run at the slow and
-fast corners yet: at this cost they would add about 3 CPU hours.
+The figures are the cpu_s that each bench printed in the signoff run of 2026-12-22 above, with two
+workers a sweep and every corner's benches at once on 8 cores, while another sweep ran beside it. The
+whole loop costs about 16 CPU s a microsecond of simulated time in the fast range, and the slow range four
+times as much an update, so the slow sweeps are most of the total. The total and the wall time of a clean
+CI run are printed by `.ci/run`. The last one, on a clean clone of 2026-12-22 at commit 50dfd91, took
+3621 s of wall time on 8 cores and ended in SIGNOFF OPEN for both configurations. Its CPU total was
+printed as 0 s, because `times` ran in a pipeline's subshell; that is fixed since and was checked with a
+stand-in make, not with another CI run. The benches of that run printed about 18,300 CPU s, without the
+slow bench at the fast corner, which stopped early. Both are well over the plan's 10,000 CPU s and 30
+minutes, as listed in `signoff/pending`.
