@@ -188,6 +188,14 @@ Whole loop
   the slow corner, -40 °C and 1.08 V the slow range then wandered between -0.37% and -0.54% over ten
   updates instead of settling at -0.25%, and the boosts' phase margin fell to 50 degrees. The cause of
   the wander is not found. slow_error stays open at the fast corner.
+* The loop ran 0.169% faster than the front end's own lock period at the fast corner (-0.055% at
+  typical, row table_agreement). A loop run at FT 3594 with the sampled nodes saved (fast corner, run
+  outside CI) showed why. SMP connects SC0 and STAP to C0 and the tap, and INT starts while SMP is
+  still on. At each INT rising edge VCTRL steps up by 0.27 mV, the jump of OUT from the dummy level
+  onto C_INT (design review R15). To cancel it, the loop settles with C0 0.66 to 0.79 mV above the
+  tap during INT, which at the fast corner's slope (about 4.6 V/us) is 0.16 ns early, or the whole
+  offset. The front-end table has no integrator, so it does not see this. The fix belongs in the
+  output gating and the dummy follower, and is not made yet.
 
 Front end
 ---------

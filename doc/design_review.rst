@@ -107,7 +107,7 @@ the result column gives what it printed.
      - margin, adds to R11
      - None yet. In the locked loop at typical (schematic front end) DUMMY was 13.5 mV above VCTRL, and
        SC0 - STAP averaged +0.22 mV during h6 while C0 - tap was +0.1 mV before sampling.
-     - Run once outside CI (a whole-loop run at 0x800 with the integrator's nodes saved). Listed with R11.
+     - Run once outside CI (a whole-loop run at 0x800 with the integrator's nodes saved). Listed with R11. A second run at the fast corner (FT 3594, extracted front end, outside CI) showed VCTRL stepping up 0.27 mV at every INT edge, which the loop cancels with C0 0.66 to 0.79 mV above the tap during INT. That is the whole of table_agreement there (-0.169%), listed.
    * - R16
      - RDY stays high through a range change.
      - fails the user's use of RDY
