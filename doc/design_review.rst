@@ -89,7 +89,7 @@ the result column gives what it printed.
      - The front-end benches drive the switches through ganfll_drivers and the discharge flip-flop, as
        the loop does (the table had bench inverters). The 0.27% was the real drivers' charge and timing,
        which the table lacked; the window's skew is only -2 ps.
-     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): -0.055% (typical), +0.020% (slow) and -0.169% (fast). Unmet at typical and fast, listed; the cause of the fast corner's share is not found.
+     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): -0.055% (typical), +0.020% (slow) and -0.169% (fast). Unmet at typical and fast, listed; at the fast corner the offset is the OUT jump of R15.
    * - R11
      - The supply rows were missed with no account of their terms.
      - fails supply_sensitivity_fast
