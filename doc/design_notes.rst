@@ -196,6 +196,10 @@ Whole loop
   tap during INT, which at the fast corner's slope (about 4.6 V/us) is 0.16 ns early, or the whole
   offset. The front-end table has no integrator, so it does not see this. The fix belongs in the
   output gating and the dummy follower, and is not made yet.
+* The temperature curve at the fast corner (ff, bcs, FT 3629, TC 8, 1.2 V) did not settle at -25, 0, 5,
+  10 and 20 °C, while -40, -30, -20, 15 and 27 °C did. At 20 °C the update frequency alternates between
+  +0.11% and +0.56% for the last ten updates, and at 0 °C it wanders between -0.39% and +1.16%. At
+  -35 °C the run stopped with 'timestep too small' at all three step scales. The cause is not found.
 
 Front end
 ---------

@@ -46,7 +46,7 @@ the result column gives what it printed.
      - The curvature budget was four times too small.
      - margin
      - The budget carries +0.30% one-sided; the TC step is halved to about 8 ppm/K.
-     - ``make temperature-curve`` (doc/temperature_curve.csv), run at typical only: -0.355% at -40 °C, -0.004% at 45 °C and -0.240% at 125 °C, trimmed at 27 °C and 1.2 V. fast_error at every corner (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): worst -0.375% (typical), -0.337% (slow) and -0.374% (fast). The curve at the slow and fast corners is not run yet, listed.
+     - ``make temperature-curve`` (doc/temperature_curve_*.csv), trimmed at 27 °C and 1.2 V: -0.355% to -0.004% at typical, -0.268% to +0.063% at slow and -0.358% to +0.056% at fast, where 6 of 35 points did not settle or stopped (listed). fast_error at every corner (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): worst -0.375% (typical), -0.337% (slow) and -0.374% (fast).
    * - R7
      - The VCTRL start level does not exist while EN is low, so the loop slews from 0 V.
      - fails lock_time at ss

@@ -72,10 +72,13 @@ the integrator's offset and the divider's ratio through the front end's slope at
 figure is an estimate from .noise of the integrator, the sampled nodes and the VCO's V-to-I, since
 ngspice has no periodic noise analysis, and the ring's own switching devices are not in it.
 
-The fast range's error over temperature in 5 °C steps at typical, trimmed at 27 °C and 1.2 V
-(`make temperature-curve`, whole loop on the extracted front end, `doc/temperature_curve.csv`), runs
-from -0.355% at -40 °C to -0.004% at 45 °C and -0.240% at 125 °C. The slow and fast corners of that curve
-are not run yet.
+The fast range's error over temperature in 5 °C steps, trimmed at 27 °C and 1.2 V (`make
+temperature-curve`, whole loop on the extracted front end, `doc/temperature_curve_*.csv` and
+`doc/temperature_curve.png`), runs from -0.355% at -40 °C to -0.004% at 45 °C at typical, from -0.268% to
++0.063% at the slow corner's process and passives, and from -0.358% to +0.056% at the fast corner's. At
+the fast corner the loop did not settle at -25, 0, 5, 10 and 20 °C (at 20 °C the update frequency
+alternates between +0.11% and +0.56%), and the run at -35 °C stopped with 'timestep too small'. These
+six points are marked on the plot as failed and listed in `signoff/pending`.
 
 ## Running it
 
