@@ -78,8 +78,9 @@ VCO
   bias. The feed into SR bypasses the replica's Vgs, so it does not drop at ss and -40 C, where
   the Vgs is highest and the ring needs the most current. A PMOS switch on IBIAS opens both
   resistors when the bias is off. The start error is now -22.9% to +22.4% at the three corners
-  and -22.7% to +20.3% at the crossings, and the VCO with its bias draws 0.6 uA more at typical
-  (9.06 against 8.47 uA at 1.2 V).
+  and -22.7% to +20.3% at the crossings (``benches/vco.py`` at each corner and crossing, outside CI),
+  and the VCO with its bias draws 0.6 uA more at typical (9.06 against 8.47 uA at 1.2 V, a 2 us
+  transient of the VCO and its bias).
 * What is left is mostly the product of the rppd and cmim corners, which move together in the
   kit's corners: bcs runs fast and wcs slow by about 20% for any feed of the form V/R. A feed
   from the bias alone is worse, and rhigh in the feed made it worse again, since its temperature
@@ -200,6 +201,11 @@ Whole loop
   10 and 20 °C, while -40, -30, -20, 15 and 27 °C did. At 20 °C the update frequency alternates between
   +0.11% and +0.56% for the last ten updates, and at 0 °C it wanders between -0.39% and +1.16%. At
   -35 °C the run stopped with 'timestep too small' at all three step scales. The cause is not found.
+* ``.ci/run`` printed a CPU total of 0 s in the CI run of 2026-12-22, because ``times`` ran in a
+  pipeline, that is in a subshell with no children. It now writes to a file from the shell that ran
+  make. This was checked with a stand-in make that burns 3 s (printed 3 s), not with a whole CI run.
+* The temperature curve took its commit for the CSV header at the end of the run, after a later commit
+  had moved HEAD. It now takes it at the start, and the typical CSV's header was corrected to 0678be1.
 
 Front end
 ---------
@@ -261,8 +267,15 @@ Front end
   failed at its first point too. The same deck solved at -35 and -45 C, or with the supply 1 mV
   higher or lower. The benches now also try the held and latched starts with the supply 1 mV off at
   time zero, settling to its value within the first nanosecond, long before the first measure. That
-  solved the fast-corner point and mismatch sample 7. Samples 20 and 29 still fail with every start
-  and with the supply 3 or 10 mV off, and the device that returns NaN has not been found.
+  solved the fast-corner point and mismatch sample 7. Samples 20 and 29 still failed with every start
+  and with the supply 3 or 10 mV off. With the front end as redrawn for the range ratio, all 30
+  samples solved in the CI run of 2026-12-22 (commit 50dfd91). The device that returns NaN has not
+  been found.
+* The integrator bench found no operating point at the slow corner and 1.32 V (VCTRL 0.642 V) once the
+  VCO's new start level had moved the lock point, because its deck skips gmin stepping
+  (gminsteps=0) and source stepping alone failed there. The bench now runs the deck again with gmin
+  stepping when the first run fails. ``signoff sim signoff/ganfll.toml integrator --corner slow`` then
+  gave 70.8 dB.
 
 Runs at the crossings
 ---------------------

@@ -73,9 +73,9 @@ def start_free(vdd, range_bit):
 # served every case tried: holding the gate lines was needed at 0x01a and 0x040 at typical and at
 # TC 15 and -40 C, and broke it at 1.08 V and 27 C, where holding the latches alone served.
 # The last four solve the operating point with the supply 1 mV off, and the supply settles to its
-# value in the first nanosecond. At TC 15, -40 C and the fast corner, and at three mismatch samples,
-# every node was NaN from the first iteration at the exact supply, while -35 and -45 C, or 1 mV more or
-# less, solved. The first measure comes after several reset cycles, which set every node again.
+# value in the first nanosecond. At TC 15, -40 C and the fast corner every node was NaN from the
+# first iteration at the exact supply, while -35 and -45 C, or 1 mV more or less, solved. The first
+# measure comes after several reset cycles, which set every node again.
 START = ((start_held, 0.0), (start_latches, 0.0), (start_free, 0.0),
          (start_held, 1e-3), (start_held, -1e-3), (start_latches, 1e-3), (start_latches, -1e-3))
 # The next way is also tried when a run fails in any other way: the transient stopped at one mismatch
