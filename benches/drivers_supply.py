@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Drivers bench: the discharge window against the VCO period at 1.08 and 1.32 V, and the edges."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -18,10 +17,7 @@ EDGES_AFTER_S = 0.11e-6
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner (typ, slow, fast)")
-    args = parser.parse_args()
-    ctx = spice.Context.from_env(args.corner)
+    ctx = spice.Context.from_args(__doc__)
 
     points, gate_edges, other_edges = [], {}, {}
     for vdd in SUPPLIES:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Lock bench: benches/lock.sp from EN, then lock_us, loop_gain and the start levels of its waveform."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -13,10 +12,7 @@ STEP = "1n"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner (typ, slow, fast)")
-    args = parser.parse_args()
-    ctx = spice.Context.from_env(args.corner)
+    ctx = spice.Context.from_args(__doc__)
     body = blocks.deck_body("lock.sp")
     if body.count(f".tran {STEP} 10u 0 {STEP} uic") != 1:
         raise spice.SimulationError("lock.sp has no .tran line to set the step of")
