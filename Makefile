@@ -61,10 +61,16 @@ supply-terms: setup cosim extract
 crossings: setup
 	$(PYTHON) benches/crossings.py
 
+# The two sign-off runs share the machine: the front end's short benches fill the cores that the
+# whole loop's last long sweeps leave idle. Its log is printed after the whole loop's.
 test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ganfll.toml
-	signoff run signoff/ganfll_frontend.toml
+	mkdir -p build
+	rm -f build/signoff_frontend.status
+	{ signoff run signoff/ganfll_frontend.toml > build/signoff_frontend.log 2>&1; echo $$? > build/signoff_frontend.status; } & \
+	signoff run signoff/ganfll.toml; loop=$$?; wait; \
+	cat build/signoff_frontend.log; frontend=$$(cat build/signoff_frontend.status); \
+	test $$loop -eq 0 && test "$$frontend" = 0
 
 clean:
 	rm -rf build

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Fast and slow benches: one trim at 27 C and 1.2 V, then the loop over temperature and supply."""
+"""Fast and slow benches: one trim at 27 C and 1.2 V, then the loop over temperature and supply.
 
-import argparse
+In the fast range every point is a run of its own. In the slow range each temperature is one run
+that locks at 1.2 V and then steps the supply and every pin to 1.08 and to 1.32 V (design review
+R22), and 27 C at 1.08 V also runs alone, to show how far the stepped point is from it."""
+
 import sys
 from pathlib import Path
 
@@ -9,26 +12,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from ganfll import accuracy, measure, spice  # noqa: E402
 
+ALONE = (accuracy.TRIM_TEMP, 1.08)
+
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("range", choices=["fast", "slow"])
-    parser.add_argument("--corner", help="run outside signoff at this corner (typ, slow, fast)")
-    args = parser.parse_args()
-    ctx = spice.Context.from_env(args.corner)
-    range_bit = 1 if args.range == "slow" else 0
+    args = sys.argv[1:]
+    if not args or args[0] not in ("fast", "slow"):
+        raise ValueError("usage: accuracy.py fast|slow [--corner typ|slow|fast]")
+    ctx = spice.Context.from_args(__doc__, args[1:])
+    range_bit = 1 if args[0] == "slow" else 0
 
+    # the slow range runs on the fast range's code, as the chip has one FT for both
     tc, trimmed = accuracy.user_trim(ctx)
     print(f"trim_cpu_s = {ctx.cpu_s:.1f}")
     print(f"tc = {tc}")
     print(f"code = {trimmed['code']}")
     print(f"trim_error_pct = {trimmed['error_pct']:.5f}")
 
-    # the slow range runs on the fast range's code, as the chip has one FT for both
     trim_point = (accuracy.TRIM_TEMP, accuracy.TRIM_VDD)
-    results = accuracy.sweep(ctx, trimmed["code"], tc, range_bit, accuracy.grid(skip=() if range_bit else (trim_point,)))
-    if not range_bit:
+    if range_bit:
+        runs = [(temp, accuracy.STEP_ORDER) for temp in accuracy.TEMPERATURES] + [(ALONE[0], (ALONE[1],))]
+        swept = accuracy.sweep(ctx, trimmed["code"], tc, range_bit, runs)
+        alone = swept.pop()[ALONE]
+        results = accuracy.merged(swept)
+        print(f"alone_error_pct = {alone['error_pct']:.5f}")
+        print(f"stepped_agreement_pct = {(results[ALONE]['freq_hz'] / alone['freq_hz'] - 1.0) * 100:.5f}")
+    else:
+        runs = [(temp, (vdd,)) for temp, vdd in accuracy.grid(skip=(trim_point,))]
+        results = accuracy.merged(accuracy.sweep(ctx, trimmed["code"], tc, range_bit, runs))
         results[trim_point] = trimmed
+
     errors, worst, supply = accuracy.summary(results)
     for (temp, vdd), error in sorted(errors.items()):
         label = accuracy.point_name(range_bit, temp, vdd).split("_", 1)[1]

@@ -17,7 +17,10 @@ let gap = time[length(time) - 1] + 65n
 stop when time > $&gap
 resume
 delete all
-alter vft4 dc = $&supply
+* the pin sources are pwl: FT4 rises 1 ns after the stop, with a 0.1 ns edge behind its 1 kohm
+let ft4_from = time[length(time) - 1] + 1n
+let ft4_to = ft4_from + 0.1n
+alter @vft4[pwl] = [ 0 0 $&ft4_from 0 $&ft4_to $&supply ]
 resume
 wrdata lock.txt v(en) v(clk) v(xdut.ldis) v(xdut.lint) v(xdut.vctrl) v(xdut.vstart) v(ft4)
 .endc

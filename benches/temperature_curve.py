@@ -40,8 +40,8 @@ def main():
         rows, failures = [], 0
         ctx = spice.Context.from_env(corner)
         tc, trimmed = accuracy.user_trim(ctx)
-        points = [(temp, accuracy.TRIM_VDD) for temp in TEMPERATURES if temp != accuracy.TRIM_TEMP]
-        results = accuracy.sweep(ctx, trimmed["code"], tc, 0, points, keep_going=True)
+        runs = [(temp, (accuracy.TRIM_VDD,)) for temp in TEMPERATURES if temp != accuracy.TRIM_TEMP]
+        results = accuracy.merged(accuracy.sweep(ctx, trimmed["code"], tc, 0, runs, keep_going=True))
         results[(accuracy.TRIM_TEMP, accuracy.TRIM_VDD)] = trimmed
         for (temp, _), result in sorted(results.items()):
             if "failed" in result:

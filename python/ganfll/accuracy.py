@@ -10,13 +10,15 @@ SUPPLIES = (1.08, 1.2, 1.32)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TC_CODES = (0, 15)
+# order of the supplies within one slow-range run: the trim supply first, then one step down and one up
+STEP_ORDER = (TRIM_VDD, 1.08, 1.32)
 
 
 def jobs():
-    """Workers for a sweep: two, unless GANFLL_JOBS says otherwise. signoff runs the benches of every
+    """Workers for a sweep: four, unless GANFLL_JOBS says otherwise. signoff runs the benches of every
     corner at once, and with five workers a sweep the CPU time of each bench doubled for the shared
     cores."""
-    return max(1, int(os.environ.get("GANFLL_JOBS", 2)))
+    return max(1, int(os.environ.get("GANFLL_JOBS", 4)))
 
 
 def best_tc(ctx):
@@ -40,39 +42,53 @@ def user_trim(ctx):
     return tc, trimmed
 
 
-def _point(args):
-    ctx, name, code, tc, range_bit, vdd, temp, keep_going = args
+def _task(args):
+    """One worker's share of a sweep: a run at one temperature through its supplies, or a single point."""
+    ctx, name, code, tc, range_bit, temp, supplies, keep_going = args
     ctx = spice.Context(ctx.header, ctx.netlist, ctx.workdir / name, ctx.vdd, ctx.temp, ctx.corner, ctx.seed)
+    names = [point_name(range_bit, temp, vdd) for vdd in supplies]
     try:
-        result = loop.run(ctx, name, code, tc, range_bit, vdd=vdd, temp=temp)
+        points = loop.run_supplies(ctx, names, code, tc, range_bit, supplies, temp=temp, keep_going=keep_going)
     except (spice.SimulationError, measure.MeasurementError) as error:
         if not keep_going:
             raise
-        result = {"failed": str(error)}
-    result["cpu_s"] = ctx.cpu_s
-    return result, ctx.cpu_s
+        points = {vdd: {"failed": str(error)} for vdd in supplies}
+    for point in points.values():
+        point["cpu_s"] = ctx.cpu_s / len(points)
+    return points, ctx.cpu_s
 
 
 def point_name(range_bit, temp, vdd):
     return f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c_{int(round(vdd * 100))}"
 
 
-def sweep(ctx, code, tc, range_bit, points, keep_going=False):
-    """Loop runs at the (temp, vdd) points, in parallel; returns {(temp, vdd): result}.
+def sweep(ctx, code, tc, range_bit, runs, keep_going=False):
+    """Loop runs in parallel, each at one temperature through a list of supplies: runs is a list of
+    (temp, supplies). Returns {(temp, vdd): result}; a run with several supplies steps the supply
+    within one transient (design review R22), and a run with one supply is a separate run.
 
-    With keep_going a failed point gives {"failed": reason} instead of stopping the sweep."""
-    tasks = [(ctx, point_name(range_bit, temp, vdd), code, tc, range_bit, vdd, temp, keep_going)
-             for temp, vdd in points]
-    results = {}
+    With keep_going a failed point gives {"failed": reason} instead of stopping the sweep. Every point
+    of a run carries its share of the run's CPU time."""
+    tasks = [(ctx, f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c"
+              + ("" if len(supplies) > 1 else f"_{int(round(supplies[0] * 100))}_alone"),
+              code, tc, range_bit, temp, tuple(supplies), keep_going) for temp, supplies in runs]
+    results = []
     with ProcessPoolExecutor(max_workers=jobs()) as pool:
-        for point, (result, cpu) in zip(points, pool.map(_point, tasks)):
-            results[point] = result
+        for (temp, _), (points, cpu) in zip(runs, pool.map(_task, tasks)):
+            results.append({(temp, vdd): point for vdd, point in points.items()})
             ctx.cpu_s += cpu
     return results
 
 
-def grid(skip=()):
-    return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES if (temp, vdd) not in skip]
+def merged(results):
+    """One {(temp, vdd): result} of the runs of a sweep; a point that two runs share is an error."""
+    points = {}
+    for run in results:
+        for key, value in run.items():
+            if key in points:
+                raise ValueError(f"two runs measured {key}")
+            points[key] = value
+    return points
 
 
 def summary(results):

@@ -25,8 +25,10 @@ def update_s(range_bit):
 def step_limit_s(range_bit):
     """Largest time step, 1 ns in both ranges. In the fast range 1 ns moved the locked period by about
     0.01% against 0.5 ns, where 2 ns moved it 0.03% and left 0.05 ns of numerical jitter on each
-    period. In the slow range, with the discharge flip-flop and the extracted front end, the update
-    frequency wandered by 0.3% (2 ns) and 0.5% (4 ns) once locked, and settled within 0.01% at 1 ns."""
+    period. Once locked, the fast range's update frequency scatters by about 0.013% (one sigma) from
+    update to update at 1 ns and about 0.003% at 0.5 ns, for 20% more CPU time. In the slow range,
+    with the discharge flip-flop and the extracted front end, the update frequency wandered by 0.3%
+    (2 ns) and 0.5% (4 ns) once locked, and scatters by about 0.002% at 1 ns."""
     return 1e-9
 
 
@@ -129,8 +131,100 @@ def run(ctx, name, ft, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
     return result
 
 
-def code_bits(code, vdd):
-    return [f"alter vft{k} dc = {vdd * ((code >> k) & 1)}" for k in range(12)]
+# Every pin source of benches/ganfll_pins.spice is a pwl behind its resistor, so that a paused run can
+# change a code or step the supply with real edges. A code changes with 0.1 ns edges; a supply step
+# ramps VDD, EN and every pin that is high together over 0.1 us.
+CODE_EDGE_S = 0.1e-9
+SUPPLY_RAMP_S = 0.1e-6
+# updates after a supply step before the first stop: three to settle and three to measure
+STEP_SETTLE_UPDATES = 6
+STEP_LIMIT_UPDATES = 14
+
+
+def pin_bits(ft, tc, range_bit):
+    """Logic level, 0 or 1, of each pin source of benches/ganfll_pins.spice."""
+    if not 0 <= ft < 4096 or not 0 <= tc < 16 or range_bit not in (0, 1):
+        raise ValueError(f"no such pins: FT {ft}, TC {tc}, RANGE {range_bit}")
+    bits = {f"vft{k}": (ft >> k) & 1 for k in range(12)}
+    bits.update({f"vtc{k}": (tc >> k) & 1 for k in range(4)})
+    bits["vrange"] = range_bit
+    bits["venable"] = 1
+    return bits
+
+
+def pin_changes(old_bits, old_vdd, new_bits, new_vdd, at_s, edge_s):
+    """ngspice alter commands that move every pin source, and the supply when it changes, from its old
+    level to its new one, starting at at_s and taking edge_s. A source that keeps its level is left."""
+    if edge_s <= 0 or at_s <= 0:
+        raise ValueError("a change needs a positive start and edge")
+    moves = [(name, old_bits[name] * old_vdd, new_bits[name] * new_vdd) for name in sorted(new_bits)]
+    if new_vdd != old_vdd:
+        moves.append(("vsupply", old_vdd, new_vdd))
+    return [f"alter @{name}[pwl] = [ 0 {old:.6g} {at_s:.12g} {old:.6g} {at_s + edge_s:.12g} {new:.6g} ]"
+            for name, old, new in moves if old != new]
+
+
+def session_time(session):
+    """Time at which a paused run stands."""
+    output = session.send("print time[length(time) - 1]")
+    values = spice.parse_values(output.replace("time[length(time) - 1]", "now"))
+    if "now" not in values:
+        raise spice.SimulationError(f"{session.name}: no time from the paused run")
+    return values["now"]
+
+
+def step_supply(session, name, bits, old_vdd, new_vdd, range_bit, now_s):
+    """Ramp the supply and every pin that is high from old_vdd to new_vdd just after now_s, then run on
+    until the loop has settled again; measured as a separate run is, on updates after the ramp only."""
+    start = now_s + 1e-9
+    session.send(*pin_changes(bits, old_vdd, bits, new_vdd, start, SUPPLY_RAMP_S))
+    ramped = start + SUPPLY_RAMP_S
+    return settled(session, name, new_vdd, range_bit, ramped + STEP_SETTLE_UPDATES * update_s(range_bit),
+                   ramped + STEP_LIMIT_UPDATES * update_s(range_bit), after_s=ramped)
+
+
+def stepped_limit_s(range_bit, steps, limit_updates):
+    return 0.5e-6 + limit_updates * update_s(range_bit) + steps * (
+        SUPPLY_RAMP_S + 1e-9 + STEP_LIMIT_UPDATES * update_s(range_bit))
+
+
+def run_supplies(ctx, names, ft, tc, range_bit, supplies, temp=None, limit_updates=24, keep_going=False):
+    """One run at one temperature through several supplies (design review R22): locked at the first,
+    then the supply and every pin stepped to each next one, measured once settled again.
+
+    Returns {vdd: result}. With keep_going a step that does not settle gives {"failed": reason} and the
+    run goes on to the next supply; the first supply must lock in any case."""
+    supplies = list(supplies)
+    if len(names) != len(supplies) or not supplies:
+        raise ValueError("one name for each supply")
+    bits = pin_bits(ft, tc, range_bit)
+    limit = 0.5e-6 + limit_updates * update_s(range_bit)
+    end = stepped_limit_s(range_bit, len(supplies) - 1, limit_updates)
+
+    def attempt(scale):
+        session = open_session(ctx, names[0], ft, tc, range_bit, supplies[0], temp, end, scale)
+        points = {}
+        try:
+            points[supplies[0]] = settled(session, names[0], supplies[0], range_bit, first_stop_s(range_bit), limit)
+            now = points[supplies[0]]["end_s"]
+            for old, new, name in zip(supplies, supplies[1:], names[1:]):
+                try:
+                    points[new] = step_supply(session, name, bits, old, new, range_bit, now)
+                    now = points[new]["end_s"]
+                except measure.MeasurementError as error:
+                    if not keep_going:
+                        raise
+                    points[new] = {"failed": str(error)}
+                    now = session_time(session)
+        finally:
+            session.close()
+        return {"points": points}
+
+    result = with_retry(attempt)
+    for point in result["points"].values():
+        point["code"] = ft
+        point["step_scale"] = result["step_scale"]
+    return result["points"]
 
 
 def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
@@ -157,8 +251,9 @@ def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, te
             if second_code == first_code:
                 neighbours = [code for code in (first_code - 1, first_code + 1) if 0 <= code < 4096]
                 second_code = min(neighbours, key=lambda code: abs(period_of_code(code) + offset - period))
-            session.send(*code_bits(second_code, vdd_run))
-            switched = first["end_s"]
+            switched = first["end_s"] + 1e-9
+            session.send(*pin_changes(pin_bits(first_code, tc, range_bit), vdd_run,
+                                      pin_bits(second_code, tc, range_bit), vdd_run, switched, CODE_EDGE_S))
             second = settled(session, f"{name}_second", vdd_run, range_bit,
                              switched + SETTLE_AFTER_CODE * update_s(range_bit),
                              switched + 2 * SETTLE_AFTER_CODE * update_s(range_bit), after_s=switched)
