@@ -206,6 +206,23 @@ Whole loop
   make. This was checked with a stand-in make that burns 3 s (printed 3 s), not with a whole CI run.
 * The temperature curve took its commit for the CSV header at the end of the run, after a later commit
   had moved HEAD. It now takes it at the start, and the typical CSV's header was corrected to 0678be1.
+* A run from EN costs as many updates as the points it measures, so the fast and slow sweeps were most
+  of CI's CPU time. Stepping the supply within one run at each temperature (design review R22), with
+  VDD, EN and every high pin ramped together over 0.1 us, was tried at typical on FT 1985, TC 6.
+  In the fast range it saved nothing. After each step the update frequency crept by about 0.04% an
+  update for several updates, so a stepped point needed 10 to 12 updates to pass the settling check,
+  as many as a run from EN (95 CPU s a point either way), and 27 °C, 1.08 V stepped down from 1.2 V
+  came out 0.018% below the same point run alone (0.011% with a 0.5 ns step limit), against the 0.01%
+  the plan asks. The fast range therefore keeps a run for every point. In the slow range each step
+  settled in six to eight updates, a temperature of three supplies took 433 CPU s instead of about
+  600, and the six stepped points were within 0.004% of the separate runs of the last CI. The slow
+  bench now steps, and runs 27 °C and 1.08 V alone at every corner as the row
+  stepped_supply_agreement.
+* The update frequency of a locked fast-range run scattered by about 0.013% (one sigma) from update
+  to update with the 1 ns step limit, and by about 0.003% with 0.5 ns for 20% more CPU time (typical,
+  27 °C, 1.08 V, 14 us). The slow range scatters by about 0.002% at 1 ns. The scatter is numerical. It
+  limits what a three-update measurement of the fast range can resolve to about 0.01%. The step limit
+  stays at 1 ns.
 
 Front end
 ---------

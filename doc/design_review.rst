@@ -144,11 +144,14 @@ the result column gives what it printed.
    * - R22
      - The CPU table was costed at the fast machine's rate and left out the faults.
      - margin
-     - Not built: the three supplies of a temperature do not share a stepped transient. Tried at typical,
-       a step of the supply and the pin drivers kicked the loop by 5 to 12%, and it needed six to eight
-       updates to settle within 0.05% against twelve for a run from EN, so every point runs from its own
-       start.
-     - .ci/run's CPU total, in the README.
+     - The slow bench steps the supply within one run at each temperature: 1.2 V from EN, then VDD, EN
+       and every high pin ramped together over 0.1 us to 1.08 V and then to 1.32 V, each measured once
+       settled again. The fast range gained nothing from it (a stepped point needed as many updates
+       as a run from EN) and keeps a run for every point. See the design notes (Whole loop).
+     - Row stepped_supply_agreement: the slow bench runs 27 °C and 1.08 V alone at every corner and
+       prints the stepped point against it (±0.01%). Run at typical outside CI before the row existed:
+       the six stepped points were within 0.004% of the separate runs of the signoff run at 0678be1.
+       .ci/run's CPU total, in the README.
    * - R23
      - RST and INT cannot come from single flip-flops, since each starts on a rising edge and ends on a
        falling one.

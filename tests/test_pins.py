@@ -46,3 +46,9 @@ def test_runs_of_a_sweep_merge_and_a_point_twice_is_an_error():
 def test_the_stepped_run_is_long_enough_for_every_step():
     assert loop.stepped_limit_s(0, 2, 24) > 0.5e-6 + 24 * 0.4e-6 + 2 * (0.1e-6 + 14 * 0.4e-6)
     assert loop.stepped_limit_s(1, 0, 24) == pytest.approx(0.5e-6 + 24 * 1.6e-6)
+
+
+def test_the_fast_grid_leaves_out_the_trim_point_only():
+    points = accuracy.grid(skip=((27.0, 1.2),))
+    assert len(points) == 8 and (27.0, 1.2) not in points
+    assert (-40.0, 1.08) in points and (125.0, 1.32) in points

@@ -80,6 +80,10 @@ def sweep(ctx, code, tc, range_bit, runs, keep_going=False):
     return results
 
 
+def grid(skip=()):
+    return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES if (temp, vdd) not in skip]
+
+
 def merged(results):
     """One {(temp, vdd): result} of the runs of a sweep; a point that two runs share is an error."""
     points = {}

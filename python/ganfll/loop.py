@@ -8,7 +8,7 @@ TARGET_HZ = 10e6
 TARGET_SLOW_HZ = 2.5e6
 UPDATES_MEASURED = 3
 UPDATES_TO_LOCK = 10
-UPDATES_EXTRA = 2
+UPDATES_EXTRA = 1
 SETTLED_SPREAD = 5e-4
 SETTLE_AFTER_CODE = 6
 WAVES = "v(clk) v(xdut.ldis) v(xdut.vctrl)"
@@ -87,7 +87,8 @@ def figures(path, vdd, range_bit=0, after_s=0.0):
 
 
 def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
-    """Run on in steps of two updates until the last three are settled, up to limit_s."""
+    """Run on an update at a time until the last three are settled, up to limit_s. Steps of two
+    updates could run one update longer than the check needed."""
     path = session.ctx.workdir / f"{name}.txt"
     while True:
         session.send(f"stop when time > {stop_s}", "resume" if session.started else "run",
