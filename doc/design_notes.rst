@@ -49,6 +49,77 @@ Integrator
   Source stepping works with rshunt=1e12 (1 pA/V on every node, far below the output
   conductance), but only from a fresh start. The stability bench therefore resets the circuit
   before every analysis and sets its sources again.
+* The loop ran 0.169% faster than the front end's lock period at the fast corner and 0.055% at
+  typical (row table_agreement), because the output gating left charge on C_INT every update.
+  ``benches/integrator_gating.py`` runs the integrator with its bias and ganfll_drivers, pulses INT
+  for h6 of a 10 MHz update, and finds the input at which VCTRL does not drift over a whole update. At
+  the fast corner that input was 0.672 mV (0.201 mV at typical, -0.001 mV at slow), which is the
+  0.7 mV that the loop kept between C0 and the tap. It had four parts. The single-stage dummy follower
+  sat 29.2 mV above VCTRL at the fast corner (12.5 mV at typical), because its mirror's output sat at
+  VCTRL and its diode at VDD - Vsg, so OUT dumped that step onto C_INT at each INT edge and the
+  cascodes took about 10 ns to recover from it. The gating switches left channel charge. The clamp
+  PMOS leaked about 0.1 nA into VCTRL at 125 C. The fast corner also had 0.13 mV of systematic offset,
+  because F1 and F2 sat at 0.17 V and the sinks were barely saturated, so the NMOS side's output
+  conductance was 3.3 nS.
+
+  The follower is now two stages with a diode load and sits 2.2 to 3.4 mV below VCTRL in the fast
+  range. The gating switches are at minimum width (0.15 um), and the NMOS dummy is 0.18 um so that it
+  returns the charge the switches leave on OUT. The clamp PMOS is 0.3 um instead of 1 um, and the NMOS
+  is 2 um instead of 0.5 um. The boost device is 0.3 um wide instead of 0.6 um, which lifts F1 and F2
+  to 0.21 V at the fast corner. Two earlier versions were run in the loop. With a current-source load
+  on the follower's second stage, a 0.3 um NMOS dummy and the old boost, the loop gave -0.036% (fast),
+  +0.033% (typical) and +0.062% (slow). With the narrower boost and a 0.22 um NMOS dummy it gave
+  -0.028%, -0.002% and +0.035%, but that follower had about 68 dB of gain, and its first pole below
+  3 kHz put the loop phase at -75 degrees or more at 10 kHz, where the stability bench starts, so the
+  bench could not measure it. The diode load fixes that.
+
+  The figures below are from ``benches/integrator_gating.py --corner X``,
+  ``benches/loop.py --corner X``, ``benches/integrator.py --corner X`` and
+  ``benches/stability.py --corner X``, each run outside signoff on the extracted front end.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - typ
+       - slow
+       - fast
+     * - zero-drift input, before (mV)
+       - 0.201
+       - -0.001
+       - 0.672
+     * - zero-drift input, now (mV)
+       - 0.036
+       - -0.044
+       - 0.158
+     * - DUMMY - VCTRL, now (mV)
+       - -2.37
+       - -3.42
+       - -2.18
+     * - table_offset_pct, now
+       - -0.023
+       - +0.032
+       - -0.042
+     * - loop error_pct, now
+       - -0.012
+       - -0.020
+       - +0.007
+     * - dc_gain_db, now
+       - 80.26
+       - 70.07
+       - 75.12
+     * - pm_follower_deg, now
+       - 71.2
+       - 76.9
+       - 63.5
+
+  The boosts keep 71.8 degrees or more. The lock bench at typical gives a loop gain of 1.012 and
+  3.39 us to lock. The slow range at the slow corner and 1.08 V has 70.07 dB, close to its limit, and
+  its gain before the change was not rerun here. The fast corner's table_offset_pct is within 0.008%
+  of its limit. At the slow corner the narrower clamp leaves C_INT 8.5 mV short of VSTART at its
+  release in the gating bench, against 0.02 mV before. Not run: the crossings, the mismatch bench, the
+  slow range in the whole loop, the supply terms and the integrator's range below the lock level. The
+  gating bench has no tests yet.
 
 VCO
 ---
@@ -195,8 +266,8 @@ Whole loop
   still on. At each INT rising edge VCTRL steps up by 0.27 mV, the jump of OUT from the dummy level
   onto C_INT (design review R15). To cancel it, the loop settles with C0 0.66 to 0.79 mV above the
   tap during INT, which at the fast corner's slope (about 4.6 V/us) is 0.16 ns early, or the whole
-  offset. The front-end table has no integrator, so it does not see this. The fix belongs in the
-  output gating and the dummy follower, and is not made yet.
+  offset. The front-end table has no integrator, so it does not see this. The output gating and
+  the dummy follower are mended (see Integrator).
 * The temperature curve at the fast corner (ff, bcs, FT 3629, TC 8, 1.2 V) did not settle at -25, 0, 5,
   10 and 20 °C, while -40, -30, -20, 15 and 27 °C did. At 20 °C the update frequency alternates between
   +0.11% and +0.56% for the last ten updates, and at 0 °C it wanders between -0.39% and +1.16%. At

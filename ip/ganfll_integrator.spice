@@ -31,10 +31,13 @@ xpcas2 OUT PCAS T2 VDD sg13_lv_pmos w=2u l=1u
 * cascode boost
 * The lv NMOS loses about 20% of its current per 0.4 V even at L = 10 um, which limits a plain
 * cascode to about 50 dB. A one-transistor boost on each side regulates F1 and F2 and gives 70 dB.
-* Its Vgs also sets F1 and F2 (0.17 V fast, 0.33 V slow corner), which is the low limit of VCTRL.
+* Its Vgs also sets F1 and F2, which is the low limit of VCTRL.
 * L = 4 um rather than 2 um gives the boost more gain at 125 C and a lower Vgs at -40 C.
-xboost1 NG1 F1 VSS VSS sg13_lv_nmos w=0.6u l=4u
-xboost2 NG2 F2 VSS VSS sg13_lv_nmos w=0.6u l=4u
+* At 0.6 um the fast corner put F1 and F2 at 0.17 V, where the sinks were barely saturated, and the
+* output conductance of 3.9 nS gave 0.13 mV of systematic offset at the lock level. 0.3 um lifts
+* them to 0.21 V there and halves the conductance. The slow corner keeps 70.1 dB in the slow range.
+xboost1 NG1 F1 VSS VSS sg13_lv_nmos w=0.3u l=4u
+xboost2 NG2 F2 VSS VSS sg13_lv_nmos w=0.3u l=4u
 xbload1 NG1 IBIAS VDD VDD sg13_lv_pmos w=0.5u l=8u
 xbload2 NG2 IBIAS VDD VDD sg13_lv_pmos w=0.5u l=8u
 * Without them each boost loop crossed unity near the pole of its folding node, with 37 to 41
@@ -55,26 +58,40 @@ xlegp PCAS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u
 xdiop PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=8u
 
 * output gating, minimum switches to keep the charge on OUT small
-xintn OUT INT VCTRL VSS sg13_lv_nmos w=0.3u l=0.13u
-xintp OUT INTB VCTRL VDD sg13_lv_pmos w=0.3u l=0.13u
-xdumn OUT INTB DUMMY VSS sg13_lv_nmos w=0.3u l=0.13u
-xdump OUT INT DUMMY VDD sg13_lv_pmos w=0.3u l=0.13u
+* Each switch leaves part of its channel charge on OUT at turn-off, and OUT then hands it to
+* DUMMY rather than C_INT, so the gating left a net charge on C_INT every update. The NMOS dummy
+* is a little wider than the NMOS switch to return it. Its width sets the loop's offset against
+* the front-end table (benches/integrator_gating.py, about 0.007 mV per 0.01 um at the inputs).
+xintn OUT INT VCTRL VSS sg13_lv_nmos w=0.15u l=0.13u
+xintp OUT INTB VCTRL VDD sg13_lv_pmos w=0.15u l=0.13u
+xdumn OUT INTB DUMMY VSS sg13_lv_nmos w=0.18u l=0.13u
+xdump OUT INT DUMMY VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * dummy follower
-* NMOS input is enough because VCTRL is high wherever the NMOS threshold is high. A few mV
-* of follower error move the loop by far less, since OUT holds only a few fF against C_INT.
-xfol1 FD VCTRL FS VSS sg13_lv_nmos w=2u l=1u
-xfol2 DUMMY DUMMY FS VSS sg13_lv_nmos w=2u l=1u
+* A single stage sat 13 to 29 mV above VCTRL, because its mirror's output sat at VCTRL and its
+* diode at VDD - Vsg, and OUT jumped by that much at each INT edge. Here the mirror drives a
+* PMOS stage into a diode load, which keeps its two drains within 0.1 V of each other, and DUMMY
+* stays 2 to 4 mV below VCTRL.
+* The diode holds the follower's gain near 35 dB and its first pole above 10 kHz, where the
+* stability bench starts its sweep.
+xfol1 X VCTRL FS VSS sg13_lv_nmos w=2u l=1u
+xfol2 FD DUMMY FS VSS sg13_lv_nmos w=2u l=1u
 xfolm1 FD FD VDD VDD sg13_lv_pmos w=1u l=2u
-xfolm2 DUMMY FD VDD VDD sg13_lv_pmos w=1u l=2u
+xfolm2 X FD VDD VDD sg13_lv_pmos w=1u l=2u
 xfolt FS NBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u
+xfolo DUMMY X VDD VDD sg13_lv_pmos w=4u l=2u
+xfolk DUMMY DUMMY VSS VSS sg13_lv_nmos w=0.3u l=4u
+xfolc DUMMY X cap_cmim w=6u l=6u
 
 * integrating capacitor, 1.25 pF for a loop gain of about 0.9 per update
 xcint VCTRL VSS cap_cmim w=28.9u l=28.9u
 
-* start clamp, settles C_INT in well under 0.5 us
-xclampn VCTRL CLAMP VSTART VSS sg13_lv_nmos w=0.5u l=0.13u
-xclampp VCTRL CLAMPB VSTART VDD sg13_lv_pmos w=1u l=0.13u
+* start clamp
+* The PMOS is narrow because its drain leaks into VCTRL at 125 C, about 0.1 nA per um of width with
+* its gate at VDD, which is charge that the loop must cancel every update. The NMOS, which does
+* not leak, is wider. At the slow corner C_INT then comes within 9 mV of VSTART in 0.9 us.
+xclampn VCTRL CLAMP VSTART VSS sg13_lv_nmos w=2u l=0.13u
+xclampp VCTRL CLAMPB VSTART VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * wire load on VCTRL, estimated
 xwire VCTRL VSS cparasitic c=10f
