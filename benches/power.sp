@@ -2,7 +2,7 @@ ganfll supply power, locked, fast range
 .param ft=2048 tc=8 range_bit=0 t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
 .csparam half={vdd/2} supply={vdd}
-.tran 1n 6.3u 0 1n uic
+.tran 1n 6.7u 0 1n uic
 .control
 save v(xdut.ldis) i(vsupply)
 run

@@ -118,8 +118,8 @@ Integrator
   its gain before the change was not rerun here. The fast corner's table_offset_pct is within 0.008%
   of its limit. At the slow corner the narrower clamp leaves C_INT 8.5 mV short of VSTART at its
   release in the gating bench, against 0.02 mV before. Not run: the crossings, the mismatch bench, the
-  slow range in the whole loop, the supply terms and the integrator's range below the lock level. The
-  gating bench has no tests yet.
+  slow range in the whole loop, the supply terms and the integrator's range below the lock level.
+  The gating bench's figures have tests (``tests/test_integrator_gating.py``).
 
 VCO
 ---

@@ -89,7 +89,7 @@ the result column gives what it printed.
      - The front-end benches drive the switches through ganfll_drivers and the discharge flip-flop, as
        the loop does (the table had bench inverters). The 0.27% was the real drivers' charge and timing,
        which the table lacked; the window's skew is only -2 ps.
-     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): -0.055% (typical), +0.020% (slow) and -0.169% (fast). Unmet at typical and fast, listed; at the fast corner the offset is the OUT jump of R15.
+     - Row table_agreement (loop.table_offset_pct, ±0.05%) at every corner. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): -0.055% (typical), +0.020% (slow) and -0.169% (fast); at the fast corner the offset was the OUT jump of R15. With R15 mended, ``benches/loop.py`` outside signoff gave -0.023%, +0.032% and -0.042%.
    * - R11
      - The supply rows were missed with no account of their terms.
      - fails supply_sensitivity_fast
@@ -105,9 +105,11 @@ the result column gives what it printed.
    * - R15
      - The dummy follower sits 15 mV above VCTRL in the locked loop, so OUT jumps at every gating edge.
      - margin, adds to R11
-     - None yet. In the locked loop at typical (schematic front end) DUMMY was 13.5 mV above VCTRL, and
-       SC0 - STAP averaged +0.22 mV during h6 while C0 - tap was +0.1 mV before sampling.
-     - Run once outside CI (a whole-loop run at 0x800 with the integrator's nodes saved). Listed with R11. A second run at the fast corner (FT 3594, extracted front end, outside CI) showed VCTRL stepping up 0.27 mV at every INT edge, which the loop cancels with C0 0.66 to 0.79 mV above the tap during INT. That is the whole of table_agreement there (-0.169%), listed.
+     - The follower is two stages with a diode load and sits 2 to 4 mV below VCTRL. The gating switches
+       are at minimum width with a slightly wider NMOS dummy, the clamp PMOS is narrower because it
+       leaks into VCTRL at 125 °C, and a narrower boost lifts the folding nodes at the fast corner.
+       See the design notes (Integrator).
+     - A whole-loop run at the fast corner (FT 3594, extracted front end, outside CI) showed VCTRL stepping up 0.27 mV at every INT edge before the fix. ``benches/integrator_gating.py`` at every corner, outside CI: the input that leaves VCTRL still over an update fell from 0.201, -0.001 and 0.672 mV (typical, slow, fast) to 0.036, -0.044 and 0.158 mV. Row table_agreement in CI.
    * - R16
      - RDY stays high through a range change.
      - fails the user's use of RDY

@@ -19,6 +19,9 @@ def test_each_smaller_step_is_tried_in_turn():
     scales, attempt = attempts(2)
     assert loop.with_retry(attempt)["step_scale"] == 0.7
     assert scales == [1.0, 0.5, 0.7]
+    scales, attempt = attempts(3)
+    assert loop.with_retry(attempt)["step_scale"] == 0.3
+    assert scales == [1.0, 0.5, 0.7, 0.3]
 
 
 def test_first_run_that_converges_is_kept():
@@ -32,7 +35,7 @@ def test_other_failures_and_the_last_step_are_not_retried():
     with pytest.raises(spice.SimulationError, match="exited"):
         loop.with_retry(attempt)
     assert scales == [1.0]
-    scales, attempt = attempts(3)
+    scales, attempt = attempts(4)
     with pytest.raises(spice.SimulationError, match="too small"):
         loop.with_retry(attempt)
-    assert scales == [1.0, 0.5, 0.7]
+    assert scales == [1.0, 0.5, 0.7, 0.3]

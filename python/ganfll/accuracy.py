@@ -15,10 +15,11 @@ STEP_ORDER = (TRIM_VDD, 1.08, 1.32)
 
 
 def jobs():
-    """Workers for a sweep: four, unless GANFLL_JOBS says otherwise. signoff runs the benches of every
-    corner at once, and with five workers a sweep the CPU time of each bench doubled for the shared
-    cores."""
-    return max(1, int(os.environ.get("GANFLL_JOBS", 4)))
+    """Workers for a sweep: three, unless GANFLL_JOBS says otherwise. signoff runs the benches of every
+    corner at once, and each process's CPU time grows when they outnumber the cores: with five
+    workers a sweep it doubled, and with four (and the front end's sign-off beside it) the fast bench
+    took 42% more CPU time than alone."""
+    return max(1, int(os.environ.get("GANFLL_JOBS", 3)))
 
 
 def best_tc(ctx):
@@ -70,7 +71,7 @@ def sweep(ctx, code, tc, range_bit, runs, keep_going=False):
     With keep_going a failed point gives {"failed": reason} instead of stopping the sweep. Every point
     of a run carries its share of the run's CPU time."""
     tasks = [(ctx, f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c"
-              + ("" if len(supplies) > 1 else f"_{int(round(supplies[0] * 100))}_alone"),
+              + ("" if len(supplies) > 1 else f"_{int(round(supplies[0] * 100))}"),
               code, tc, range_bit, temp, tuple(supplies), keep_going) for temp, supplies in runs]
     results = []
     with ProcessPoolExecutor(max_workers=jobs()) as pool:

@@ -8,8 +8,11 @@ TARGET_HZ = 10e6
 TARGET_SLOW_HZ = 2.5e6
 UPDATES_MEASURED = 3
 UPDATES_TO_LOCK = 10
-UPDATES_EXTRA = 1
-SETTLED_SPREAD = 5e-4
+UPDATES_EXTRA = 2
+# Largest spread of the three measured update frequencies. In the fast range the update-to-update
+# scatter of the 1 ns step limit sets it. The slow range scatters far less, and at 5e-4 a point
+# stepped within a run was taken 0.012% from the same point run alone, both still settling.
+SETTLED_SPREAD = (5e-4, 2e-4)
 SETTLE_AFTER_CODE = 6
 WAVES = "v(clk) v(xdut.ldis) v(xdut.vctrl)"
 
@@ -36,8 +39,10 @@ def step_limit_s(range_bit):
 # It happened at single points of a sweep (the fast corner at FT 3733, the slow range at 2 ns), on
 # the extracted front end with the discharge flip-flop, and not at the neighbouring points. At the
 # slow corner, -40 C and 1.32 V the slow range stopped at 2.05 us with the half step too, so a third
-# run takes 0.7 of the step, which puts its time points elsewhere.
-STEP_SCALES = (1.0, 0.5, 0.7)
+# run takes 0.7 of the step, which puts its time points elsewhere. In one CI run the fast corner's
+# fast range at 125 C and 1.32 V, and the lock bench at the slow corner, stopped at all three, so a
+# fourth run takes 0.3.
+STEP_SCALES = (1.0, 0.5, 0.7, 0.3)
 NONCONVERGENCE = ("timestep too small", "transient solution failed")
 
 
@@ -75,7 +80,7 @@ def figures(path, vdd, range_bit=0, after_s=0.0):
     last = update_freq[-UPDATES_MEASURED:]
     if last.size < UPDATES_MEASURED:
         raise measure.MeasurementError(f"fewer than {UPDATES_MEASURED} updates to measure")
-    if np.ptp(last) / np.mean(last) > SETTLED_SPREAD:
+    if np.ptp(last) / np.mean(last) > SETTLED_SPREAD[range_bit]:
         raise measure.MeasurementError("the loop has not settled in the measured updates")
     edges = measure.rising_edges(time, clock, level)
     edges = edges[edges >= update_end[-UPDATES_MEASURED - 1]] if update_end.size > UPDATES_MEASURED else edges
@@ -87,8 +92,7 @@ def figures(path, vdd, range_bit=0, after_s=0.0):
 
 
 def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
-    """Run on an update at a time until the last three are settled, up to limit_s. Steps of two
-    updates could run one update longer than the check needed."""
+    """Run on in steps of two updates until the last three are settled, up to limit_s."""
     path = session.ctx.workdir / f"{name}.txt"
     while True:
         session.send(f"stop when time > {stop_s}", "resume" if session.started else "run",
@@ -103,7 +107,9 @@ def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
 
 
 def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s, scale=1.0):
-    session = spice.Session(ctx, name, deck(ft, tc, range_bit, limit_s + 1e-6, scale), vdd=vdd, temp=temp)
+    """A paused run; a retry at a smaller step keeps the deck and log of the attempt before it."""
+    label = name if scale == 1.0 else f"{name}_step{int(round(scale * 100))}"
+    session = spice.Session(ctx, label, deck(ft, tc, range_bit, limit_s + 1e-6, scale), vdd=vdd, temp=temp)
     session.started = False
     session.send(f"save {WAVES}")
     return session
