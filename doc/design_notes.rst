@@ -294,6 +294,18 @@ Whole loop
   27 °C, 1.08 V, 14 us). The slow range scatters by about 0.002% at 1 ns. The scatter is numerical. It
   limits what a three-update measurement of the fast range can resolve to about 0.01%. The step limit
   stays at 1 ns.
+* In the first CI run with the stepped slow range, 27 °C and 1.08 V stepped from 1.2 V came out
+  +0.0117% (typical) and +0.0113% (slow) from the same point run alone, against 0.01%. Both runs were
+  measured while the slow range was still settling by about 0.005% an update, because the settling
+  check took any three updates within 0.05%. The slow range now needs its three within 0.02%, which
+  its scatter of 0.002% allows. The slow bench at typical then gave +0.0028%, outside CI.
+* The same CI run lost the fast bench at the fast corner (125 °C, 1.32 V) and the lock bench at the
+  slow corner to 'timestep too small' at all three step scales, with the integrator before R15's fix.
+  A fourth scale (0.3) is tried now. The lock bench passed at the slow corner with the mended
+  integrator, with and without the pin sources as pwl (4.706 us to lock either way). The slow bench at
+  typical still needed the half step at -40 °C and 27 °C.
+* The power bench measured over four locked updates from 4.5 us in a run that ended at 6.3 us, and found
+  no fourth update. The run now ends at 6.7 us.
 
 Front end
 ---------
