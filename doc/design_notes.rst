@@ -306,6 +306,14 @@ Whole loop
   typical still needed the half step at -40 °C and 27 °C.
 * The power bench measured over four locked updates from 4.5 us in a run that ended at 6.3 us, and found
   no fourth update. The run now ends at 6.7 us.
+* With the slow range's settling check at 0.02%, the CI run of 5f6f0ef found that the slow range at the
+  slow corner's process and passives settles far too slowly. At 125 °C and 1.2 V the update error went
+  -0.69, -0.54, -0.45, -0.39, -0.36, -0.34, -0.33 and -0.32%, a gain of about 0.2 an update, against
+  about 0.9 in the fast range at the same corner. At the looser 0.05% check of the run before, the same
+  bench printed figures that were taken while still settling. The slow range's gain thus spans about 0.2
+  (ss, 125 °C) to 1.8 (ff, -40 °C). Gm and Kvco in the slow range do not track the fast range's over
+  temperature and process, and the fix belongs in the integrator's slow-range tail and the VCO's slow
+  range together. It is not made. slow_error stays open at the slow and fast corners.
 
 Front end
 ---------

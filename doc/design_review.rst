@@ -64,7 +64,7 @@ the result column gives what it printed.
      - margin
      - Trim code from the table, the loop at that code and its neighbour, the neighbour started from the
        locked VCTRL, short faults, cpu_s printed by every command bench.
-     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs about 16 CPU s a microsecond, and with every sweep at every corner the signoff run of ganfll.toml took about 17,000 CPU s, against 10,000 for the whole CI. The CPU-time rows are printed stretch rows and gate nothing, since CPU time moves by a quarter from run to run. Listed.
+     - CPU time of each bench and of the whole CI run in the README. Run: a whole-loop transient costs about 16 CPU s a microsecond alone, and the CI run on a clean clone of 5f6f0ef took 3080 s of wall time and 21,350 CPU s on 8 cores, against 30 minutes and 10,000 CPU s. Each bench's CPU time roughly doubles under CI's load. The CPU-time rows are printed stretch rows and gate nothing. Listed.
    * - R12
      - R8's run judged the on and off instants, which both follow the CMOS delay from the ring to the
        switch (-699 and -710 ps/V at typical) and can never hold 5 ps/V. Only their difference, the
@@ -127,7 +127,9 @@ the result column gives what it printed.
      - margin
      - Loop gain near 1 (C_INT 1.25 pF), runs of about twelve updates measured over three, a 1 ns step
        limit in both ranges, and CPU goals for the command benches.
-     - .ci/run prints the whole run's CPU time; the figures are in the README.
+     - .ci/run prints the whole run's CPU time; the figures are in the README. The slow range's gain is
+       not near 1 at every corner: about 1.8 at ff and -40 °C and about 0.2 at ss, wcs and 125 °C,
+       listed with slow_error.
    * - R20
      - The loop-gain measure (ratios of consecutive update errors within 2e-4 to 2e-2) cannot see a gain
        near 1.
