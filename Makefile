@@ -62,11 +62,13 @@ crossings: setup
 	$(PYTHON) benches/crossings.py
 
 # The two sign-off runs share the machine: the front end's short benches fill the cores that the
-# whole loop's last long sweeps leave idle. Its log is printed after the whole loop's.
+# whole loop's last long sweeps leave idle. Its log is printed after the whole loop's. Both take their
+# ngspice runs from one set of slots, one a core (GANFLL_SLOTS, python/ganfll/spice.py).
+test: export GANFLL_SLOTS = $(CURDIR)/build/slots
 test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
-	rm -f build/signoff_frontend.status
+	rm -rf build/signoff_frontend.status build/slots
 	{ signoff run signoff/ganfll_frontend.toml > build/signoff_frontend.log 2>&1; echo $$? > build/signoff_frontend.status; } & \
 	signoff run signoff/ganfll.toml; loop=$$?; wait; \
 	cat build/signoff_frontend.log; frontend=$$(cat build/signoff_frontend.status); \

@@ -44,7 +44,7 @@ def main():
 
     errors, worst, supply = accuracy.summary(results)
     for (temp, vdd), error in sorted(errors.items()):
-        label = accuracy.point_name(range_bit, temp, vdd).split("_", 1)[1]
+        label = accuracy.run_name(range_bit, temp, vdd).split("_", 1)[1]
         print(f"error_{label}_pct = {error:.5f}")
         print(f"error_pct = {error:.5f}")
         if "cpu_s" in results[(temp, vdd)]:

@@ -19,7 +19,7 @@ LOOPS = {
 
 # output gated onto C_INT (h6), or onto the dummy follower (every other phase)
 GATING = {"int": (1, 0), "dummy": (0, 1)}
-SWEEP = "ac dec 10 10k 10g"
+SWEEP = "ac dec 10 100 10g"
 MAX_SHIFT_MV = 1.0
 HOLD = "100k"
 

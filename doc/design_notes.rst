@@ -20,6 +20,16 @@ Bias
   quarter of the core resistor was rppd. The rppd segment is now a 928 um rsil segment of the same
   resistance, and ``benches/bias.sp`` prints the current: 0.93 uA at typical, -15% at the slow corner
   and +26% at the fast corner.
+* The loop gain per update followed the integrator's Gm over temperature, because the rsil core held
+  the current nearly flat and a weak-inversion pair's Gm goes as the current over n*Ut. From block
+  runs at 1.2 V (VCO and integrator at the fast and slow ranges' lock levels), Gm times the VCO's
+  relative gain was 2.1 times higher at -40 C than at 125 C on either process, and 3.3 times higher at
+  ff, bcs, -40 C than at ss, wcs, 125 C. The slow range rang at the first and did not settle within
+  its run at the second (see Whole loop). The integrator now has a core of its own with an rppd
+  resistor, whose current is close to PTAT (0.75, 0.93 and 1.16 uA at -40, 27 and 125 C, typical),
+  so its Gm follows 1/R instead of 1/T. The same block runs then spread 2.1 times over the four
+  crossings, and the VCO keeps the rsil core. ``benches/bias.sp`` prints both currents, and the row
+  bias_current holds the VCO's.
 
 Integrator
 ----------

@@ -1,4 +1,4 @@
-* ganfll_bias: constant-gm reference with start-up, about 1 uA at each output
+* ganfll_bias: two constant-gm references with start-up, about 1 uA at each output
 .subckt ganfll_bias VDD VSS ENA IBINT IBVCO
 
 * enable inverter
@@ -35,8 +35,22 @@ xm5 NC PC VDD VDD sg13_lv_pmos w=0.5u l=4u
 xc5 NC NC D5 VSS sg13_lv_nmos w=0.5u l=0.5u
 xm6 D5 D5 VSS VSS sg13_lv_nmos w=2.5u l=2u
 
+* integrator's core, the same loop with rppd
+* The integrator's Gm goes as its current over n*Ut. rsil holds the main core's current nearly flat
+* over temperature, which left the loop gain 2.1 times higher at -40 C than at 125 C. From rppd,
+* whose TC is small, the current is close to PTAT, so Gm follows 1/R and not 1/T.
+xm1i NBI NBI VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+xm2ia D2I NBI SRCI VSS sg13_lv_nmos w=10u l=2u ng=2
+xm2ib D2I NBI SRCI VSS sg13_lv_nmos w=10u l=2u ng=2
+xm2ic D2I NBI SRCI VSS sg13_lv_nmos w=10u l=2u ng=2
+xm2id D2I NBI SRCI VSS sg13_lv_nmos w=10u l=2u ng=2
+xc2i PCI NC D2I VSS sg13_lv_nmos w=2u l=0.5u
+xm3i PCI PCI VDD VDD sg13_lv_pmos w=2u l=4u
+xm4i NBI PCI VDD VDD sg13_lv_pmos w=2u l=4u
+xr1i SRCI VSS VSS rppd w=0.5u l=93.5u b=0
+
 * outputs
-xmoi DI NB VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+xmoi DI NBI VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xcoi IBINT NC DI VSS sg13_lv_nmos w=2u l=0.5u
 xmov DV NB VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xcov IBVCO NC DV VSS sg13_lv_nmos w=2u l=0.5u
@@ -45,6 +59,8 @@ xcov IBVCO NC DV VSS sg13_lv_nmos w=2u l=0.5u
 xpoff PC ENA VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnoff NB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xncoff NC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpoffi PCI ENA VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xnoffi NBI ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * start-up
 * KICK is pulled up weakly once enabled and pulled down by a copy of M1 once the core runs.
@@ -53,5 +69,9 @@ xpu KICK ENB VDD VDD sg13_lv_pmos w=0.15u l=40u
 xsense KICK NB VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xkoff KICK ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xkick PC KICK NB VSS sg13_lv_nmos w=0.5u l=0.5u
+xpui KICKI ENB VDD VDD sg13_lv_pmos w=0.15u l=40u
+xsensei KICKI NBI VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+xkoffi KICKI ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xkicki PCI KICKI NBI VSS sg13_lv_nmos w=0.5u l=0.5u
 
 .ends ganfll_bias

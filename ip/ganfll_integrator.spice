@@ -72,8 +72,8 @@ xdump OUT INT DUMMY VDD sg13_lv_pmos w=0.15u l=0.13u
 * diode at VDD - Vsg, and OUT jumped by that much at each INT edge. Here the mirror drives a
 * PMOS stage into a diode load, which keeps its two drains within 0.1 V of each other, and DUMMY
 * stays 2 to 4 mV below VCTRL.
-* The diode holds the follower's gain near 35 dB and its first pole above 10 kHz, where the
-* stability bench starts its sweep.
+* The diode holds the follower's gain near 35 dB. Its first pole falls under 10 kHz in the slow
+* range at the slow corner and -40 C, where the bias is lowest, so the stability bench starts at 100 Hz.
 xfol1 X VCTRL FS VSS sg13_lv_nmos w=2u l=1u
 xfol2 FD DUMMY FS VSS sg13_lv_nmos w=2u l=1u
 xfolm1 FD FD VDD VDD sg13_lv_pmos w=1u l=2u

@@ -52,3 +52,9 @@ def test_the_fast_grid_leaves_out_the_trim_point_only():
     points = accuracy.grid(skip=((27.0, 1.2),))
     assert len(points) == 8 and (27.0, 1.2) not in points
     assert (-40.0, 1.08) in points and (125.0, 1.32) in points
+
+
+def test_run_and_point_names():
+    assert accuracy.run_name(0, -40.0, 1.08) == "fast_m40c_108"
+    assert accuracy.run_name(1, 125.0, 1.32) == "slow_125c_132"
+    assert accuracy.run_name(1, 27.0) == "slow_27c"

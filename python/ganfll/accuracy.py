@@ -15,11 +15,11 @@ STEP_ORDER = (TRIM_VDD, 1.08, 1.32)
 
 
 def jobs():
-    """Workers for a sweep: three, unless GANFLL_JOBS says otherwise. signoff runs the benches of every
-    corner at once, and each process's CPU time grows when they outnumber the cores: with five
-    workers a sweep it doubled, and with four (and the front end's sign-off beside it) the fast bench
-    took 42% more CPU time than alone."""
-    return max(1, int(os.environ.get("GANFLL_JOBS", 3)))
+    """Workers for a sweep: four, unless GANFLL_JOBS says otherwise. Four lets the slow range's three
+    temperatures and its point run alone go side by side. Under make test the runs of every bench
+    also wait for one of the machine's slots (spice.take_slot), so the workers of all benches
+    together never outnumber the cores."""
+    return max(1, int(os.environ.get("GANFLL_JOBS", 4)))
 
 
 def best_tc(ctx):
@@ -47,7 +47,7 @@ def _task(args):
     """One worker's share of a sweep: a run at one temperature through its supplies, or a single point."""
     ctx, name, code, tc, range_bit, temp, supplies, keep_going = args
     ctx = spice.Context(ctx.header, ctx.netlist, ctx.workdir / name, ctx.vdd, ctx.temp, ctx.corner, ctx.seed)
-    names = [point_name(range_bit, temp, vdd) for vdd in supplies]
+    names = [run_name(range_bit, temp, vdd) for vdd in supplies]
     try:
         points = loop.run_supplies(ctx, names, code, tc, range_bit, supplies, temp=temp, keep_going=keep_going)
     except (spice.SimulationError, measure.MeasurementError) as error:
@@ -59,8 +59,10 @@ def _task(args):
     return points, ctx.cpu_s
 
 
-def point_name(range_bit, temp, vdd):
-    return f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c_{int(round(vdd * 100))}"
+def run_name(range_bit, temp, vdd=None):
+    """fast_m40c_108 for a point, fast_m40c for a run through several supplies."""
+    name = f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c"
+    return name if vdd is None else f"{name}_{int(round(vdd * 100))}"
 
 
 def sweep(ctx, code, tc, range_bit, runs, keep_going=False):
@@ -70,8 +72,7 @@ def sweep(ctx, code, tc, range_bit, runs, keep_going=False):
 
     With keep_going a failed point gives {"failed": reason} instead of stopping the sweep. Every point
     of a run carries its share of the run's CPU time."""
-    tasks = [(ctx, f"{'slow' if range_bit else 'fast'}_{'m' if temp < 0 else ''}{abs(temp):.0f}c"
-              + ("" if len(supplies) > 1 else f"_{int(round(supplies[0] * 100))}"),
+    tasks = [(ctx, run_name(range_bit, temp, None if len(supplies) > 1 else supplies[0]),
               code, tc, range_bit, temp, tuple(supplies), keep_going) for temp, supplies in runs]
     results = []
     with ProcessPoolExecutor(max_workers=jobs()) as pool:

@@ -35,14 +35,13 @@ def step_limit_s(range_bit):
     return 1e-9
 
 
-# A run that stops with 'timestep too small' is run again from the start with a smaller step limit.
-# It happened at single points of a sweep (the fast corner at FT 3733, the slow range at 2 ns), on
-# the extracted front end with the discharge flip-flop, and not at the neighbouring points. At the
-# slow corner, -40 C and 1.32 V the slow range stopped at 2.05 us with the half step too, so a third
-# run takes 0.7 of the step, which puts its time points elsewhere. In one CI run the fast corner's
-# fast range at 125 C and 1.32 V, and the lock bench at the slow corner, stopped at all three, so a
-# fourth run takes 0.3.
-STEP_SCALES = (1.0, 0.5, 0.7, 0.3)
+# A run that stops with 'timestep too small' is run again from the start with another step limit.
+# The stop comes at single points of a sweep and not at their neighbours, and it does not follow the
+# step: a run at the fast corner, -40 C and 1.32 V stopped at 1.53 us with a 1 ns limit and at 1.68 us
+# with 0.8 ns, and ran through with 0.97 and 0.9 ns, as it did at 1 ns with trtol 1 or another chgtol.
+# A limit a few percent away puts the time points elsewhere at nearly the same cost, so those come
+# first, and the half and a third of the step after them.
+STEP_SCALES = (1.0, 0.93, 0.87, 0.5, 0.3)
 NONCONVERGENCE = ("timestep too small", "transient solution failed")
 
 

@@ -1,11 +1,13 @@
 """ngspice runs for the command benches, inside signoff or outside it."""
 
 import argparse
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,6 +77,58 @@ def expand(text, depth=0):
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+# ngspice runs at once, machine-wide
+# signoff starts the benches of every corner together, and each sweep runs its points side by side.
+# With three times as many runs as cores, each run's CPU time grew by up to twice. When GANFLL_SLOTS
+# names a folder, every run first takes one of GANFLL_SLOT_COUNT lock files there (the core count by
+# default) and waits while all are held. A process that holds one keeps it for nested runs.
+SLOT_POLL_S = 0.5
+_slot = {"pid": None, "file": None, "depth": 0}
+
+
+def slot_count():
+    return max(1, int(os.environ.get("GANFLL_SLOT_COUNT") or os.cpu_count() or 1))
+
+
+def try_slot(folder, count):
+    """An open, locked slot file of the folder, or None if every slot is held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+def take_slot():
+    folder = os.environ.get("GANFLL_SLOTS")
+    if not folder:
+        return
+    if _slot["pid"] != os.getpid():
+        # a forked worker inherits its parent's state, not its lock
+        _slot.update(pid=os.getpid(), file=None, depth=0)
+    if _slot["depth"] == 0:
+        handle = try_slot(Path(folder), slot_count())
+        while handle is None:
+            time.sleep(SLOT_POLL_S)
+            handle = try_slot(Path(folder), slot_count())
+        _slot["file"] = handle
+    _slot["depth"] += 1
+
+
+def give_slot():
+    if not os.environ.get("GANFLL_SLOTS") or _slot["pid"] != os.getpid() or _slot["depth"] == 0:
+        return
+    _slot["depth"] -= 1
+    if _slot["depth"] == 0:
+        _slot["file"].close()
+        _slot["file"] = None
 
 
 class Context:
@@ -149,12 +203,15 @@ class Context:
         path.write_text(self.deck(name, body, vdd, temp))
         env = dict(os.environ)
         env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
+        take_slot()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             proc = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, env=env,
                                   capture_output=True, text=True, timeout=timeout_s)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice timed out") from error
+        finally:
+            give_slot()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         log = proc.stdout + proc.stderr
@@ -185,11 +242,13 @@ class Session:
         path.write_text(ctx.deck(name, body, vdd, temp))
         env = dict(os.environ)
         env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
+        take_slot()
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.log = open(ctx.workdir / f"{name}.log", "w")
         self.proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(path)], cwd=ctx.workdir, env=env, text=True,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
+        self.closed = False
 
     def send(self, *commands):
         """Send commands and wait until ngspice has done them; any error raises."""
@@ -214,6 +273,9 @@ class Session:
         return output
 
     def close(self):
+        if self.closed:
+            return
+        self.closed = True
         if self.proc.poll() is None:
             try:
                 self.proc.stdin.write("quit\n")
@@ -227,3 +289,4 @@ class Session:
         self.log.close()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.ctx.cpu_s += (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
+        give_slot()
