@@ -324,6 +324,14 @@ Whole loop
   (ss, 125 °C) to 1.8 (ff, -40 °C). Gm and Kvco in the slow range do not track the fast range's over
   temperature and process, and the fix belongs in the integrator's slow-range tail and the VCO's slow
   range together. It is not made. slow_error stays open at the slow and fast corners.
+* Runs that stopped with 'timestep too small' and were run again took about half of the slow bench's
+  CPU time (13 retries in the CI run of dd7e17a, and four of them in one slow bench at the slow
+  corner with the new bias). The step collapsed at a VCO edge, one bridge delay before the phase
+  generator's outputs switched. Six step limits from 0.8 to 1 ns on two decks that had stopped
+  (the fast corner at -40 C and 1.32 V, and the slow bench's trim run at the slow corner) stopped in
+  4 of 12 runs within 5 us with the outputs' 0.1 ns edges, and in none of 12 with 0.2 or 0.3 ns, at
+  the same CPU time. The outputs now switch in 0.2 ns. A run that still stops is run again at 0.93
+  and 0.87 of the step first, which costs little more than the first run.
 
 Front end
 ---------

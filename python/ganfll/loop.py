@@ -10,9 +10,10 @@ UPDATES_MEASURED = 3
 UPDATES_TO_LOCK = 10
 UPDATES_EXTRA = 2
 # Largest spread of the three measured update frequencies. In the fast range the update-to-update
-# scatter of the 1 ns step limit sets it. The slow range scatters far less, and at 5e-4 a point
-# stepped within a run was taken 0.012% from the same point run alone, both still settling.
-SETTLED_SPREAD = (5e-4, 2e-4)
+# scatter of the 1 ns step limit sets it. The slow range scatters far less (0.002%). A point stepped
+# within a run, still settling by half each update, was taken 0.012% from the same point run alone
+# at 5e-4, and again at 2e-4 at the slow corner, where the slow range's gain is about 0.5.
+SETTLED_SPREAD = (5e-4, 1e-4)
 SETTLE_AFTER_CODE = 6
 WAVES = "v(clk) v(xdut.ldis) v(xdut.vctrl)"
 
