@@ -216,10 +216,14 @@ class Context:
         self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         log = proc.stdout + proc.stderr
         (self.workdir / f"{name}.log").write_text(log)
+        # A transient that stops for non-convergence can also end ngspice with status 1, and the
+        # message must name the stop so that the run is tried again at another step.
+        for marker in ("Timestep too small", "timestep too small", "Transient solution failed"):
+            if marker in log:
+                raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
         if proc.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {name}.log")
-        for marker in ("Error", "error:", "failed!", "Transient solution failed", "Timestep too small",
-                       "timestep too small", "simulation(s) aborted", "Simulation interrupted"):
+        for marker in ("Error", "error:", "failed!", "simulation(s) aborted", "Simulation interrupted"):
             if marker in log:
                 raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
         values = parse_values(proc.stdout)
