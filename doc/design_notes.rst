@@ -326,12 +326,16 @@ Whole loop
   range together. It is not made. slow_error stays open at the slow and fast corners.
 * Runs that stopped with 'timestep too small' and were run again took about half of the slow bench's
   CPU time (13 retries in the CI run of dd7e17a, and four of them in one slow bench at the slow
-  corner with the new bias). The step collapsed at a VCO edge, one bridge delay before the phase
-  generator's outputs switched. Six step limits from 0.8 to 1 ns on two decks that had stopped
-  (the fast corner at -40 C and 1.32 V, and the slow bench's trim run at the slow corner) stopped in
-  4 of 12 runs within 5 us with the outputs' 0.1 ns edges, and in none of 12 with 0.2 or 0.3 ns, at
-  the same CPU time. The outputs now switch in 0.2 ns. A run that still stops is run again at 0.93
-  and 0.87 of the step first, which costs little more than the first run.
+  corner with the new bias). In the one case traced, the step collapsed at a VCO edge, one bridge
+  delay before the phase generator's outputs switched, with Newton failing at every step size
+  ("cause unrecorded"). The stop does not follow the step limit: six limits from 0.8 to 1 ns on two
+  decks that had stopped gave 4 stops in 12 runs within 5 us. With the phase generator's outputs
+  switching in 0.2 ns instead of 0.1 ns, the same twelve ran through, but the CI run of 7a8d842
+  still had 13 retries and lost the lock bench at the slow corner and the power deck, so the edges
+  are back at 0.1 ns. Without xtrtol (trtol 1) the traced deck ran through at twice the CPU time.
+  Retries now come first at 0.93 and 0.87 of the step, which cost little more than the first run,
+  and every bench that runs the whole loop retries, the power bench among them (it was a deck
+  that signoff ran once). The cause is not found.
 
 Front end
 ---------

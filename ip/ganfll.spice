@@ -20,16 +20,13 @@ xwen EN VSS cparasitic c=3f
 xwrange RANGE VSS cparasitic c=3f
 
 * phase generator
-* Bridge levels come from the run's vdd and switch at vdd/2, with 0.1 ns delays, so the logic adds
-* no supply dependence of its own. The vectors are listed MSB first, as d_cosim maps them.
-* The outputs rise and fall in 0.2 ns, as a small cell does. With 0.1 ns, a third of whole-loop
-* runs stopped with 'timestep too small' within 5 us (4 of 12, at six step limits on two decks),
-* and none of 12 did with 0.2 ns.
+* Bridge levels come from the run's vdd and switch at vdd/2, with 0.1 ns edges and delays, so the
+* logic adds no supply dependence of its own. The vectors are listed MSB first, as d_cosim maps them.
 ain [RANGE EN CKL] [drange den dclk] ganfll_logic_in
 aphase [drange den dclk] [drdy dclamp drng dint dsmp ddis drst] ganfll_logic
 aout [drdy dclamp drng dint dsmp ddis drst] [RDY LCLAMP LRNG LINT LSMP LDIS LRST] ganfll_logic_out
 .model ganfll_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model ganfll_logic d_cosim simulation="$ROOT/build/cosim/ganfll_phasegen.so" delay=0.1n
-.model ganfll_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
+.model ganfll_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 
 .ends ganfll

@@ -77,7 +77,7 @@ aphase [drange den dclk] [drdy dclamp drng dint dsmp ddis drst] ganfll_logic
 aout [drdy dclamp drng dint dsmp ddis drst] [RDY LCLAMP LRNG LINT LSMP LDIS LRST] ganfll_logic_out
 .model ganfll_logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=0.1n fall_delay=0.1n)
 .model ganfll_logic d_cosim simulation="$ROOT/build/cosim/ganfll_phasegen.so" delay=0.1n
-.model ganfll_logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=0.2n t_fall=0.2n)
+.model ganfll_logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=0.1n t_fall=0.1n)
 xrdyload RDY 0 cparasitic c=5f
 
 .tran 0.5n {t_stop_s} uic
