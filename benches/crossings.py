@@ -57,8 +57,9 @@ def main():
             netlist.write_text("".join(f".include {ROOT / 'ip' / cell}.spice\n" for cell in CELLS))
             ctx = spice.Context(header, netlist, workdir, vdd, temp, label)
             try:
-                values = ctx.run("bias", blocks.deck_body("bias.sp"), expect=["start_us", "current_ua"])
-                print(f"{label} bias: start_us = {values['start_us']:.3f}, current_ua = {values['current_ua']:.4f}")
+                values = ctx.run("bias", blocks.deck_body("bias.sp"), expect=["start_us", "current_ua", "int_current_ua"])
+                print(f"{label} bias: start_us = {values['start_us']:.3f}, current_ua = {values['current_ua']:.4f}, "
+                      f"int_current_ua = {values['int_current_ua']:.4f}")
             except spice.SimulationError as error:
                 print(f"{label} bias: failed, {error}")
                 failed += 1

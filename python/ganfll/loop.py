@@ -14,6 +14,10 @@ UPDATES_EXTRA = 2
 # within a run, still settling by half each update, was taken 0.012% from the same point run alone
 # at 5e-4, and again at 2e-4 at the slow corner, where the slow range's gain is about 0.5.
 SETTLED_SPREAD = (5e-4, 1e-4)
+# Updates run on once the slow range has passed that check, and measured instead. A point still
+# closing in by half its distance an update passes the check up to about 0.01% short; two more
+# updates leave a quarter of that. The fast range's scatter hides such a residue.
+UPDATES_CONFIRM = (0, 2)
 SETTLE_AFTER_CODE = 6
 WAVES = "v(clk) v(xdut.ldis) v(xdut.vctrl)"
 
@@ -92,18 +96,26 @@ def figures(path, vdd, range_bit=0, after_s=0.0):
 
 
 def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
-    """Run on in steps of two updates until the last three are settled, up to limit_s."""
+    """Run on in steps of two updates until the last three are settled, up to limit_s; in the slow range
+    run on UPDATES_CONFIRM more and measure those, where the limit leaves room."""
     path = session.ctx.workdir / f"{name}.txt"
+    confirmed = UPDATES_CONFIRM[range_bit] == 0
     while True:
         session.send(f"stop when time > {stop_s}", "resume" if session.started else "run",
                      "delete all", f"wrdata {path.name} {WAVES}")
         session.started = True
         try:
-            return figures(path, vdd, range_bit, after_s)
+            result = figures(path, vdd, range_bit, after_s)
         except measure.MeasurementError as error:
             if stop_s >= limit_s or "not settled" not in str(error):
                 raise
-        stop_s += UPDATES_EXTRA * update_s(range_bit)
+            stop_s += UPDATES_EXTRA * update_s(range_bit)
+            continue
+        more = UPDATES_CONFIRM[range_bit] * update_s(range_bit)
+        if confirmed or stop_s + more > limit_s:
+            return result
+        confirmed = True
+        stop_s += more
 
 
 def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s, scale=1.0):
