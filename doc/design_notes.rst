@@ -434,20 +434,19 @@ Runs at the crossings
 ---------------------
 
 Each block bench was run once outside CI with ``make crossings`` (``benches/crossings.py``), on the
-schematic, at the crossings of the specification's ranges. The integrator, stability, VCO and droop
-benches run 1.08 and 1.32 V themselves and print the worse case, so the slow corner's row covers
-ss at -40 C with 1.32 V, and the fast corner's row covers ff at 125 C with 1.08 V. The bias deck ran
-at the supplies given. The typical corner is from ``signoff sim`` for comparison. The start level column
-was rerun with ``benches/vco.py`` alone at the same points after the replica change (see VCO), and
-the typical row's start level is from that bench at typical. Figures outside
+schematic, at the crossings of the specification's ranges, at commit a864e3d with the integrator's
+own bias. The integrator, stability, VCO and droop benches run 1.08 and 1.32 V themselves and print
+the worse case, so the slow corner's row covers ss at -40 C with 1.32 V, and the fast corner's row
+covers ff at 125 C with 1.08 V. The bias deck ran at the supplies given and prints the VCO's and the
+integrator's currents. The typical row is from the CI run of 7a8d842 for comparison. Figures outside
 their row are marked with an asterisk and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 15 9 13 9 8 8 14
+   :widths: 20 16 15 9 13 9 8 8 14
 
    * - Process, passives, temperature
-     - Bias start, current
+     - Bias start; VCO, integrator current
      - Phase margin: follower, boost 1, boost 2 (deg)
      - Gain at lock (dB)
      - VCTRL at lock, 1.08 / 1.32 V
@@ -456,55 +455,56 @@ their row are marked with an asterisk and listed in signoff/pending.
      - Start level
      - C0 held, before (mV)
    * - tt, typical, 27 C (1.2 V)
-     - 0.10 us, 0.931 uA
-     - 69.5, 65.7, 66.1
-     - 80.5
+     - 0.19 us; 0.931, 0.931 uA
+     - 71.2, 73.2, 73.5
+     - 80.3
      - 0.470 / 0.544 V
-     - 27.7 to 31.3
+     - 27.8 to 31.2
      - 19.7
      - +4.9%
-     - +0.029, -0.004
+     - +0.011, -0.011
    * - ss, wcs, -40 C (1.08 and 1.32 V)
-     - 0.16 us, 0.794 uA; 0.15 us, 0.815 uA
-     - 71.0, 68.8, 68.1
-     - 70.8
+     - 0.21 us; 0.794, 0.662 uA; 0.18 us; 0.815, 0.679 uA
+     - 78.4, 75.3, 74.2
+     - 70.7
      - 0.615 / 0.642 V
-     - 28.0 to 28.1
+     - 27.9 to 28.1
      - 14.1
-     - -22.9%
-     - +0.017, -0.001
+     - -22.8%
+     - +0.003, -0.001
    * - ff, bcs, 125 C (1.08 and 1.32 V)
-     - 0.45 us, 1.120 uA; 0.38 us, 1.174 uA
-     - 77.5, 63.2, 63.1
-     - 70.6
+     - 0.47 us; 1.120, 1.268 uA; 0.40 us; 1.174, 1.341 uA
+     - 61.1, 71.8, 72.3
+     - 75.6
      - 0.361 / 0.449 V
      - 23.9 to 26.8
      - 24.5
      - +22.4%
-     - +0.576 *, -0.196 *
+     - +0.801 *, -0.248 *
    * - ff, wcs, 125 C (bias at 1.32 V)
-     - 0.37 us, 0.896 uA
-     - 77.9, 67.8, 66.9
-     - 70.2
+     - 0.40 us; 0.896, 1.056 uA
+     - 72.2, 74.7, 75.1
+     - 74.8
      - 0.479 / 0.579 V
-     - 20.7 to 24.4
+     - 20.6 to 24.4
      - 16.1
      - -22.7%
-     - +0.277 *, -0.151 *
+     - +0.462 *, -0.190 *
    * - ss, bcs, -40 C (bias at 1.08 V)
-     - 0.13 us, 1.079 uA
-     - 68.6, 65.3, 63.4
-     - 72.2
+     - 0.19 us; 1.079, 0.827 uA
+     - 71.8, 73.0, 71.0
+     - 72.0
      - 0.511 / 0.537 V
-     - 33.7 to 34.3
+     - 33.8 to 34.3
      - 21.6
      - +20.3%
-     - +0.033, -0.002
+     - +0.004, -0.003
 
-No block stopped working at a crossing. Before the changes noted above, the fast corner's VCO locked
-at 0.288 V at 1.08 V with 65.5 dB of integrator gain there, and the boosts had 37 to 41 degrees.
-The whole loop was not run at the crossings here. At ff with wcs passives Kvco (20.7 MHz/V) and the
-integrator's gain (70.2 dB) sit just above their limits of 20.6 MHz/V and 70 dB.
+No block stopped working at a crossing. The droop is from the schematic front end here, and the
+extracted front end gives +0.641 and -0.178 mV at the fast corner in CI. Before the integrator's own
+bias, the fast corner's gain at lock was 70.6 dB and the slow corner's 70.8 dB; the higher current
+at 125 C lifts the first to 75.6 dB, and the slow corner keeps 70.7 dB. The whole loop was not run at
+the crossings here. At ff with wcs passives Kvco (20.64 MHz/V) sits just above its limit of 20.6 MHz/V.
 
 Layout
 ------
