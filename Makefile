@@ -9,8 +9,9 @@ COSIM := build/cosim/ganfll_phasegen.so
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT := build/layout/ganfll_frontend.gds
+DRIVERS_LAYOUT := build/layout/ganfll_drivers.gds
 
-.PHONY: all setup cosim layout layout-png extract lock temperature-curve supply-terms crossings test clean
+.PHONY: all setup cosim layout layout-png drivers-png extract lock temperature-curve supply-terms crossings test clean
 
 all: cosim
 
@@ -27,16 +28,24 @@ $(COSIM): rtl/ganfll_phasegen.sv
 	cd build/cosim && ngspice vlnggen ganfll_phasegen.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $(COSIM)
 
-# front end drawn from the kit's PCells, sizes from the schematic
-layout: $(LAYOUT)
+# front end and drivers drawn from the kit's PCells, sizes from the schematics
+layout: $(LAYOUT) $(DRIVERS_LAYOUT)
 
 $(LAYOUT): layout/ganfll_frontend.py ip/ganfll_frontend.spice
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/ganfll_frontend.py
 
+$(DRIVERS_LAYOUT): layout/ganfll_drivers.py ip/ganfll_drivers.spice
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/ganfll_drivers.py
+
 layout-png: $(LAYOUT)
 	$(KLAYOUT) -rd gds=$(LAYOUT) -rd png=doc/frontend_layout.png \
 	  -rd note="ganfll_frontend, make layout-png at $$(git rev-parse --short HEAD)" -r layout/picture.py
+
+drivers-png: $(DRIVERS_LAYOUT)
+	$(KLAYOUT) -rd gds=$(DRIVERS_LAYOUT) -rd png=doc/drivers_layout.png -rd height=240 \
+	  -rd note="ganfll_drivers, make drivers-png at $$(git rev-parse --short HEAD)" -r layout/picture.py
 
 # the front end's netlist extracted from the layout, for runs outside signoff
 extract: $(LAYOUT)

@@ -1,4 +1,4 @@
-# Picture of the drawn front end, run by `make layout-png` as klayout -zz -rd gds=... -rd png=... -rd note=... -r layout/picture.py
+# Picture of a drawn block, run by `make layout-png` as klayout -zz -rd gds=... -rd png=... -rd note=... -r layout/picture.py
 
 import os
 import sys
@@ -21,7 +21,8 @@ caption.style = pya.Annotation.StyleLine
 view.insert_annotation(caption)
 view.zoom_fit()
 
-view.save_image(png, 900, 900)  # noqa: F821
+# a flat block is given a lower picture with -rd height=...
+view.save_image(png, 900, int(globals().get("height", 900)))  # noqa: F821
 if not os.path.isfile(png) or os.path.getsize(png) == 0:  # noqa: F821
     print(f"could not write {png}", file=sys.stderr)  # noqa: F821
     sys.exit(1)
