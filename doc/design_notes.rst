@@ -517,3 +517,20 @@ Layout
   good one. The script leaves through sys.exit(1).
 * Vias came out 0.185 µm wide (V1.a) where their centres were off the 5 nm grid. Centres are snapped
   before the via is drawn.
+
+Drivers layout
+--------------
+
+* The first drawing of the PMOS row had 78 M2.b errors, one under every gate. The via from a PMOS
+  stub up to M4 sat at the stub's end, and its pad came 0.15 µm under the gate contact's pad, which left
+  a notch of M2. The stubs now run on 0.5 µm and the vias sit there. The ntap1 ties had the same notch
+  once their vias moved down, so every via of the PMOS row now sits at one height, below the stub ends.
+* With CKP on the lane beside MASTERB, the drivers bench on the extracted drivers gave a discharge window
+  of +49 ps/V at typical, against +0.34 ps/V on the schematic. CKP rises at the capture edge and coupled
+  1.95 fF into MASTERB, which the NOR's 0.31 µm NMOS holds low before DIS rises, so the DIS rising edge
+  came late, and later at low supply. With both clocks on the outer lanes, beside the supplies, the
+  window still moved +28 ps/V, which shows that the added wiring load on the latch moves the window too.
+  CKP now runs beside MASTER and Q, and MASTERB between MASTERP and the static ENAN. The 2.2 fF from CKP
+  into MASTER offsets the load, and the window moves +0.62 ps/V at typical. The slow and fast corners
+  have not been run with the extracted drivers, and the offset of one coupling against one load may not
+  hold there as well as at typical.
