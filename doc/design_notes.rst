@@ -531,6 +531,31 @@ Drivers layout
   came late, and later at low supply. With both clocks on the outer lanes, beside the supplies, the
   window still moved +28 ps/V, which shows that the added wiring load on the latch moves the window too.
   CKP now runs beside MASTER and Q, and MASTERB between MASTERP and the static ENAN. The 2.2 fF from CKP
-  into MASTER offsets the load, and the window moves +0.62 ps/V at typical. The slow and fast corners
-  have not been run with the extracted drivers, and the offset of one coupling against one load may not
-  hold there as well as at typical.
+  into MASTER offsets the load, and the window moved +0.62 ps/V at typical in that drawing.
+* With the first drawing (every device in the one wide channel, commit d1a41fa) signoff's run gave
+  T_slow/T_fast of 3.9869, 3.9922 and 3.9946 at typical and 3.9851, 3.9878 and 3.9860 at the fast corner,
+  below 3.996, while the trim step was still met. The cause is the DISB chain. A deck from the range
+  bench's own body with the DISB crossings added showed DISB rising 119 ps after DIS fell at typical,
+  against 1.3 ps with the schematic drivers, so the dummy no longer took the switch's charge. The always-on
+  gate at the head of the DISB chain is two 0.15 µm devices, and D2B carried 5.8 fF of wiring.
+* The discharge gates then got a channel of their own, three lanes high, with their supplies on rails,
+  which halved the wiring on every net of both chains (D2B 2.8 fF). The ratios did not move at typical
+  (3.9870 at 0x000) and rose by 0.003 at the fast corner, because both chains got faster and DISB still
+  rose 51 ps after DIS fell. Taking the wiring capacitance of D2, D3, D2B and D3B out of
+  this extraction brought the typical ratios back to 3.9977, 3.9999 and 4.0010. Putting the DISB chain's own wiring below 1 fF is not possible with stubs
+  across a channel.
+* The paths are now matched in delay. A metal finger capacitor from D2 to VSS holds DIS back, and its
+  size was set with the range bench on the extraction at all three corners: 8 fingers 2 µm high left
+  typical at 3.9917, 16 fingers pushed it to 4.0033 to 4.0043, and 12 fingers 2 µm high put the fast
+  corner's 0x000 at 4.0042. 12 fingers 1.9 µm high gave 3.9962 to 4.0002 at typical, 3.9966 to 4.0030
+  at the fast corner and 3.9985 to 4.0025 at the slow corner, and 1.95 µm splits the remaining margin
+  between the typical and fast corners. These runs called benches/ranges.py directly on signoff's corner
+  headers, and only signoff's run below signs the rows.
+* The first drawing of the short channel shorted VDD to VSS in LVS. The gates of xtg were routed to the
+  channel's VSS and VDD lanes like any other pin, so the NMOS gate's stub went up through the lowered
+  PMOS row to the VDD lane and met the PMOS gate's stub, which is on VSS. The two gates now go to short
+  lanes of their own (VSS_TIE and VDD_TIE) that the tie column feeds.
+* With the discharge gates on their short channel the window of the drivers bench moved from +0.62 to
+  -11.9 ps/V at typical, and to -12.4 ps/V with the finger capacitor on D2, outside the whole loop's
+  limit of ±5 ps/V. This is open. The whole-loop configuration still simulates the drivers' schematic,
+  and the slow and fast corners have not been run with the extracted drivers.

@@ -201,10 +201,9 @@ the result column gives what it printed.
        range's wiring capacitance, so the ratio holds over the MIM corner. A MIM from c0 to pre keeps
        pre's capacitance at 0xFFF, and the slow-range T-switch pull-ups are 1 µm long against leakage.
      - ``benches/ranges.py`` in signoff/ganfll_frontend.toml, rows slow_ratio_000, _800 and _fff (3.996 to
-       4.004). Run: ``signoff run signoff/ganfll_frontend.toml`` on the extracted layout gave 3.9970,
-       3.9993 and 4.0005 at typical, 4.0000, 4.0019 and 4.0032 at the slow corner, and 4.0022, 4.0006 and
-       3.9962 at the fast corner. The rows stay open only because the bench drives the switches through
-       ganfll_drivers, which has no layout yet.
+       4.004). Run: ``signoff run signoff/ganfll_frontend.toml`` at 46569e9, with the front end and the
+       drivers both extracted, gave 3.9965, 3.9995 and 4.0007 at typical, 3.9989, 4.0011 and 4.0025 at
+       the slow corner, and 4.0036, 4.0016 and 3.9970 at the fast corner.
    * - Smaller
      - The benches probe v(xfe.c0) and v(xfe.tap), which are not ports, and under a layout fault only
        labelled nets are probed.

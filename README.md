@@ -97,36 +97,41 @@ make test
 ```
 
 The project needs, besides the packages in `requirements.txt`, what the machine image carries: ngspice 45
-with Verilator (for d_cosim), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout and Magic for the front end's
-layout, and `signoff`, the sign-off command. The last line that `signoff run` prints is the verdict, and
+with Verilator (for d_cosim), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout and Magic for the
+layouts, and `signoff`, the sign-off command. The last line that `signoff run` prints is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs `make test` on a clean clone and prints the run's wall and CPU time.
 
 ### Front-end layout
 
 `make layout` draws the front end into `build/layout/ganfll_frontend.gds` (`layout/ganfll_frontend.py`,
-described in `doc/frontend_layout.rst`), and `signoff run signoff/ganfll_frontend.toml` checks it on the
-extracted netlist, with the switches driven through the schematic of ganfll_drivers. The figures are
-from the CI run at commit 5f6f0ef, and the layout has not changed since 0678be1.
+described in `doc/frontend_layout.rst`) and the switch and clock drivers into
+`build/layout/ganfll_drivers.gds` (`layout/ganfll_drivers.py`, described in `doc/drivers_layout.rst`).
+`signoff run signoff/ganfll_frontend.toml` checks both and simulates the front end driven through the
+drivers, each as Magic extracts it. The figures are from that run, with `-j 3`, at commit 46569e9. The
+front-end layout has not changed since 0678be1.
 
 | Row or figure | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| DRC (kit's KLayout deck), LVS | 0 errors, match | 0, match (246 devices) | | | met |
-| area, extracted wiring capacitance | | 93,273 µm², 3467 fF | | | |
-| frontend_trim_step: largest step over 4096 codes | ≤ 0.1% | 0.0775% | 0.0771% | 0.0732% | met, open |
+| DRC (kit's KLayout deck), LVS: front end | 0 errors, match | 0, match (246 devices) | | | met |
+| DRC, LVS: drivers | 0 errors, match | 0, match (78 devices) | | | met |
+| area, extracted wiring capacitance: front end | | 93,273 µm², 3467 fF | | | |
+| area, extracted wiring capacitance: drivers | | 2,961 µm², 214 fF | | | |
+| frontend_trim_step: largest step over 4096 codes | ≤ 0.1% | 0.0770% | 0.0771% | 0.0726% | met |
 | trim bracket margin around 100 ns | | 27.1% | 12.9% | 5.1% | |
-| slow_ratio_000: T_slow/T_fast at 0x000 | 3.996 to 4.004 | 3.9971 | 4.0001 | 4.0023 | met, open |
-| slow_ratio_800 | 3.996 to 4.004 | 3.9993 | 4.0019 | 4.0006 | met, open |
-| slow_ratio_fff | 3.996 to 4.004 | 4.0005 | 4.0032 | 3.9962 | met, open |
-| layout fault (f on a lane): trim_step | must fail | | 0.330 to 0.377% | | caught |
-| CPU time, trim / ranges bench | | 336 / 120 s | 293 / 93 s | 270 / 89 s | |
+| slow_ratio_000: T_slow/T_fast at 0x000 | 3.996 to 4.004 | 3.9965 | 3.9989 | 4.0036 | met |
+| slow_ratio_800 | 3.996 to 4.004 | 3.9995 | 4.0011 | 4.0016 | met |
+| slow_ratio_fff | 3.996 to 4.004 | 4.0007 | 4.0025 | 3.9970 | met |
+| layout fault (f on a lane): trim_step | must fail | | 0.330 to 0.370% | | caught |
+| CPU time, trim / ranges bench | | 503 / 80 s | 239 / 63 s | 226 / 62 s | |
 
-The met rows stay open because signoff does not sign off a row whose bench includes a cell with no
-layout, and ganfll_drivers is not drawn yet. The ratio holds over the MIM corners because a metal finger
-capacitor of about 1.0 pF, drawn beside the fixed range copies, gives the slow range four times the fast
-range's wiring capacitance as well as four times its MIM. That capacitor is in the layout and its
-extraction only. Benches run outside signoff (`make lock`, `python3 benches/...`) use the extracted
-front end that `make extract` leaves in `build/extracted/`.
+The ratio holds over the MIM corners because a metal finger capacitor of about 1.0 pF, drawn beside the
+fixed range copies, gives the slow range four times the fast range's wiring capacitance as well as four
+times its MIM. That capacitor is in the layout and its extraction only. In the drivers, a small finger
+capacitor on D2 holds DIS back by as much as the wiring holds DISB back, because the ratio moved by 0.01
+when DISB rose 50 to 120 ps after DIS fell. The whole-loop configuration (signoff/ganfll.toml) still
+simulates the drivers' schematic. Benches run outside signoff (`make lock`, `python3 benches/...`) use the
+extracted front end that `make extract` leaves in `build/extracted/`.
 
 ### Design review runs
 
