@@ -299,7 +299,7 @@ COLUMNS = (
 # The discharge gates close the row on a channel of three lanes, with their supplies on rails. The
 # DISB chain turns on the dummy, and its always-on gate (xtg) drives D2B through 0.15 um devices. Its
 # chain stands next to the gate, so that D2B and D3B carry little wire. With both chains interleaved
-# in the wide channel (about 6 fF on D2B) T_slow/T_fast fell by 0.012 at the fast corner.
+# in the wide channel (about 6 fF on D2B) T_slow/T_fast fell by about 0.01 at every corner.
 DISCHARGE = [pair("xdis1"), pair("xtg"), pair("xdisb3"), pair("xdisb4"), pair("xdis2"), pair("xdis3"),
              pair("xdis4"), TAPS]
 

@@ -108,8 +108,9 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 described in `doc/frontend_layout.rst`) and the switch and clock drivers into
 `build/layout/ganfll_drivers.gds` (`layout/ganfll_drivers.py`, described in `doc/drivers_layout.rst`).
 `signoff run signoff/ganfll_frontend.toml` checks both and simulates the front end driven through the
-drivers, each as Magic extracts it. The figures are from that run, with `-j 3`, at commit 46569e9. The
-front-end layout has not changed since 0678be1.
+drivers, each as Magic extracts it. The figures are from that run, with `-j 3`, at commit 46569e9. A
+second run at a5133b4, with the same layouts and the four front-end rows taken off `signoff/pending`,
+gave the same figures and ended SIGNOFF PASS. The front-end layout has not changed since 0678be1.
 
 | Row or figure | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
