@@ -604,3 +604,11 @@ Drivers layout
   -11.9 ps/V at typical, and to -12.4 ps/V with the finger capacitor on D2, outside the whole loop's
   limit of ±5 ps/V. This is open. The whole-loop configuration still simulates the drivers' schematic,
   and the slow and fast corners have not been run with the extracted drivers.
+* Net CK1 has two drivers in the schematic: xck1 from CKI, which feeds CKL and CLK, and xfck1 from
+  CKS, which clocks the discharge flip-flop. Both switch the same way about two inverter delays
+  apart and fight for that time on every edge. A net of its own for the flip-flop's clock (CKF, in
+  the channel lane beside CK1) passed DRC and LVS, but the range bench then gave T_slow/T_fast =
+  4.0041 at 0x000 at the fast corner, against 4.004 (4.0036 before), because the flip-flop's clock
+  edge moved and with it the skew that the D2 capacitor was set against. The split needs the D2
+  capacitor set again at the three corners, and the discharge window run again, so it is not in and
+  stays listed in signoff/pending.
