@@ -604,11 +604,14 @@ Drivers layout
   -11.9 ps/V at typical, and to -12.4 ps/V with the finger capacitor on D2, outside the whole loop's
   limit of ±5 ps/V. This is open. The whole-loop configuration still simulates the drivers' schematic,
   and the slow and fast corners have not been run with the extracted drivers.
-* Net CK1 has two drivers in the schematic: xck1 from CKI, which feeds CKL and CLK, and xfck1 from
-  CKS, which clocks the discharge flip-flop. Both switch the same way about two inverter delays
-  apart and fight for that time on every edge. A net of its own for the flip-flop's clock (CKF, in
-  the channel lane beside CK1) passed DRC and LVS, but the range bench then gave T_slow/T_fast =
-  4.0041 at 0x000 at the fast corner, against 4.004 (4.0036 before), because the flip-flop's clock
-  edge moved and with it the skew that the D2 capacitor was set against. The split needs the D2
-  capacitor set again at the three corners, and the discharge window run again, so it is not in and
-  stays listed in signoff/pending.
+* Net CK1 had two drivers in the schematic: xck1 from CKI, which feeds CKL and CLK, and xfck1 from
+  CKS, which clocks the discharge flip-flop. Both switched the same way about two inverter delays
+  apart and fought for that time on every edge, and the master's pull-down width (0.31 um) had been
+  set with the fight in place. The flip-flop's clock is now a net of its own (CKF, in the channel
+  lane beside CK1). The drivers bench on the schematic then gave -7.6, -12.4 and -5.0 ps/V (typical,
+  slow, fast), so the pull-down was swept again: 0.27 um gave -1.75, -1.86 and -1.85 ps/V, and 0.26 um
+  -0.18, +0.81 and -1.05 ps/V, which is kept. With the split the range bench gave 4.0041 at 0x000 at
+  the fast corner with the D2 capacitor 1.95 um high, and 3.9962 at typical with 1.85 um. At 1.9 um
+  and with the 0.26 um pull-down it gives 3.9969 to 4.0004 at typical, 3.9994 to 4.0028 at the slow
+  corner and 3.9968 to 4.0032 at the fast corner (``signoff sim signoff/ganfll_frontend.toml
+  ranges``).

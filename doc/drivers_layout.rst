@@ -54,8 +54,8 @@ Discharge flip-flop
 The flip-flop is kept in signal order, so its latch nets span two to four columns. The clock generator
 sits between the clock output chain and the master. CKI therefore reaches both of its loads (xck1 and
 xfck0) in neighbouring columns, 3 µm apart, and CKP and CKN run side by side over the same span, from
-their drivers to the slave's keeper gate. Note that CK1 is driven by xck1 (from CKI) and by xfck1 (from
-CKS), as in the schematic, which makes it the longest clock net (20 µm of track).
+their drivers to the slave's keeper gate. The flip-flop's clock (CKF, from xfck1) and the output
+clock chain's CK1 (from xck1) share one lane of the channel over separate spans.
 
 The discharge window depends on how CKP couples into the latch, and the lane order was chosen on the
 extraction at typical with the drivers bench. CKP runs beside MASTER and Q. Its kick into MASTER at the
@@ -73,7 +73,7 @@ DISB chain starts with an always-on transmission gate of 0.15 µm devices, and i
 its wiring than the inverters of the DIS chain are by theirs. With the chains drawn this way but without
 the capacitor below, DISB rose 51 ps after DIS fell at typical, against 1.3 ps on the schematic, and the
 range ratio fell by 0.010. Equal lengths of wire do not give equal delays here, so the paths are matched
-in delay. A metal finger capacitor from D2 to VSS (12 fingers of 0.2 µm on M2 to M4, 1.95 µm high, under
+in delay. A metal finger capacitor from D2 to VSS (12 fingers of 0.2 µm on M2 to M4, 1.9 µm high, under
 the VSS rail) holds DIS back by as much as the wiring holds DISB back.
 
 .. list-table::

@@ -13,25 +13,25 @@ xfck0p CK0 CKI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1      $ small load on the
 xfck0n CK0 CKI VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xfcksp CKS CK0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1      $ squares the VCO's 0.5 ns edge
 xfcksn CKS CK0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xfck1p CK1 CKS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xfck1n CK1 CKS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xfck2p CKP CK1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xfck2n CKP CK1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* CKN comes from CK1 through an always-on gate with about the delay of the CKP inverter, so both
+xfck1p CKF CKS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xfck1n CKF CKS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfck2p CKP CKF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xfck2n CKP CKF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* CKN comes from CKF through an always-on gate with about the delay of the CKP inverter, so both
 * halves of each transmission gate switch together. With CKN one inverter after CKP, DIS rose an
 * inverter delay late and the window moved 25 ps/V.
-xfck3n CKN VDD CK1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xfck3p CKN VSS CK1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfck3n CKN VDD CKF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfck3p CKN VSS CKF VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * master, open while CKI is low
 xfm1n LDIS CKN MASTER VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xfm1p LDIS CKP MASTER VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * The NOR drives the slave node through the slave gate at the clock edge. Its pull-down width sets
-* the balance of the DIS rise and fall delays: 0.31 um holds the window within 4 ps/V at each corner
-* (0.30 um gave 5.9 ps/V at the slow corner, 0.35 um -6.2 ps/V).
+* the balance of the DIS rise and fall delays: 0.26 um holds the window within 1.1 ps/V at each
+* corner (0.27 um gave -1.9 ps/V, 0.31 um -12.4 ps/V at the slow corner).
 xfm2pa MASTERP ENAN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xfm2pb MASTERB MASTER MASTERP VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xfm2na MASTERB MASTER VSS VSS sg13_lv_nmos w=0.31u l=0.13u ng=1
+xfm2na MASTERB MASTER VSS VSS sg13_lv_nmos w=0.26u l=0.13u ng=1
 xfm2nb MASTERB ENAN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xfm3p MASTERFB MASTERB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ keeper, weak
 xfm3n MASTERFB MASTERB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -349,7 +349,7 @@ pins = lower_row(COLUMNS, column_x, 0.0)
 # lanes, with their own ties to the supplies (VSS_TIE, VDD_TIE) for the gates of xtg.
 CHANNEL = [
     ["VSS"],
-    ["CLK", "CK1", "CKN", "SLAVEFB", "EN", "RST1", "SMPB", "INTB", "CLAMPB", "RNGB",
+    ["CLK", "CK1", "CKF", "CKN", "SLAVEFB", "EN", "RST1", "SMPB", "INTB", "CLAMPB", "RNGB",
      "VSS_TIE", "D2B", "D3B", "DISB", "D2", "D3"],
     ["CK3", "CKI", "CKP", "Q", "ENA", "RST2", "SMP", "INT", "CLAMP", "RNG", "D1"],
     ["CKL", "CK0", "MASTER", "SLAVE", "SLAVEP", "LRST", "LSMP", "LINT", "LCLAMP", "LRNG", "VDD_TIE", "DIS"],
@@ -433,7 +433,7 @@ FINGER_WIDTH = 0.20
 FINGER_SPACE = 0.21
 FINGER_END_GAP = 0.30
 FINGER_BUS = 0.40
-FINGER_HEIGHT = 1.95
+FINGER_HEIGHT = 1.9
 
 
 def finger_cap(x, top_y, fingers, height):
