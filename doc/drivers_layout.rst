@@ -138,6 +138,9 @@ drivers their layout. The first column is the CI run of 5f6f0ef, which had the d
 
 The window moved -12.4 ps/V, outside the whole loop's limit of ±5 ps/V. With every device in the one wide
 channel it moved +0.62 ps/V, and it moved to -11.9 ps/V when the discharge gates got their short channel,
-before the finger capacitor. The slow and fast corners were not run. signoff/ganfll.toml still simulates
-the drivers' schematic, and the window must be brought back within its limit before the drivers' layout
-goes into that configuration.
+before the finger capacitor. Since then the flip-flop's clock has its own net and the master's pull-down is
+0.26 µm, which holds the schematic within 1.1 ps/V at every corner. The same copy of the configuration at
+commit 92ed803 gives -50.9 ps/V (typical), -121.6 (slow) and -26.1 (fast) with the extracted drivers, because
+the narrower pull-down is slowed more by MASTERB's wiring at low supply. signoff/ganfll.toml still
+simulates the drivers' schematic, and the window must be brought back within its limit on the extraction
+before the drivers' layout goes into that configuration.
