@@ -31,11 +31,11 @@ $(COSIM): rtl/ganfll_phasegen.sv
 # front end and drivers drawn from the kit's PCells, sizes from the schematics
 layout: $(LAYOUT) $(DRIVERS_LAYOUT)
 
-$(LAYOUT): layout/ganfll_frontend.py ip/ganfll_frontend.spice
+$(LAYOUT): layout/ganfll_frontend.py layout/sheet.py ip/ganfll_frontend.spice
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/ganfll_frontend.py
 
-$(DRIVERS_LAYOUT): layout/ganfll_drivers.py ip/ganfll_drivers.spice
+$(DRIVERS_LAYOUT): layout/ganfll_drivers.py layout/sheet.py ip/ganfll_drivers.spice
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/ganfll_drivers.py
 

@@ -7,18 +7,14 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(os.environ.get("GANFLL_ROOT", os.getcwd()))
+sys.path.insert(0, str(ROOT / "layout"))
+
+import sheet  # noqa: E402
+from sheet import ACTIV, CONT, GATPOLY, LABEL, METAL, NWELL, PAD, VIA, VIA_SIZE, WIRE, snap, um  # noqa: E402,F401
+
 SCHEMATIC = ROOT / "ip" / "ganfll_drivers.spice"
 OUTPUT = Path(os.environ.get("GANFLL_DRIVERS_LAYOUT", ROOT / "build" / "layout" / "ganfll_drivers.gds"))
 
-# SG13G2 layers
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-LABEL = {level: (layer[0], 25) for level, layer in METAL.items()}
-
-VIA_SIZE = 0.19
-PAD = {1: (0.30, 0.36), 2: (0.40, 0.40), 3: (0.40, 0.40), 4: (0.40, 0.40)}
-WIRE = 0.30
 LANE_WIDTH = 0.40
 TRACK_PITCH = 0.80
 POWER_WIDTH = 1.0
@@ -26,119 +22,25 @@ DEVICE_GAP = 0.8
 POWER = ("VSS", "VDD")
 
 
-def fail(message):
-    # KLayout ends a script that raises SystemExit with status 0, so leave through sys.exit(1)
-    print(f"ganfll_drivers layout: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 # schematic
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
-def read_schematic(path):
-    """Ports and transistors of the drivers' subcircuit, sizes in um."""
-    joined = []
-    for line in path.read_text().splitlines():
-        line = line.split("$", 1)[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    ports, devices, inside = [], {}, False
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == "ganfll_drivers":
-            inside, ports = True, words[2:]
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("x"):
-            if len(words) < 6 or words[5] not in MODELS:
-                fail(f"{words[0]} is not an sg13_lv transistor")
-            parameters = {}
-            for word in words[6:]:
-                key, value = word.split("=")
-                parameters[key] = float(value[:-1]) if value.endswith("u") else float(value)
-            devices[words[0].lower()] = (words[5], words[1:5], parameters)
-    if not devices or not ports:
-        fail(f"no ganfll_drivers subcircuit in {path}")
-    return ports, devices
+def fail(message):
+    sheet.fail("ganfll_drivers", message)
 
 
-PORTS, DEVICES = read_schematic(SCHEMATIC)
+PORTS, DEVICES = sheet.read_schematic(SCHEMATIC, "ganfll_drivers", MODELS)
 
 
 # drawing
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ganfll_drivers")
-pcells = {}
+drawing = sheet.Sheet("ganfll_drivers")
+layout, top = drawing.layout, drawing.top
+box, pcell, place, boxes, via = drawing.box, drawing.pcell, drawing.place, drawing.boxes, drawing.via
+hline, vline, label = drawing.hline, drawing.vline, drawing.label
 drawn = set()
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def um(value):
-    return f"{snap(value):.3f}u"
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-
-def pcell(name, **parameters):
-    key = (name, tuple(sorted(parameters.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", parameters)
-        if cell is None:
-            fail(f"the kit has no PCell {name}")
-        pcells[key] = cell
-    return pcells[key]
-
-
-def place(cell, x, y, mirror=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 0.0, mirror, snap(x), snap(y))))
-
-
-def boxes(cell, layer):
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-    region.merge()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
-                  key=lambda b: (b.left, b.bottom))
-
-
-def via(x, y, lower, upper):
-    """Single vias from metal level lower up to upper, with a pad on every metal between."""
-    x, y = snap(x), snap(y)
-    for level in range(lower, upper + 1):
-        width, height = PAD[level]
-        box(METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    for level in range(lower, upper):
-        half = VIA_SIZE / 2
-        box(VIA[level], x - half, y - half, x + half, y + half)
-
-
-def hline(level, x0, x1, y, width=WIRE):
-    x0, x1 = sorted((x0, x1))
-    box(METAL[level], x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
-
-
-def vline(level, x, y0, y1, width=WIRE):
-    y0, y1 = sorted((y0, y1))
-    box(METAL[level], x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(*LABEL[level])).insert(db.DText(text, snap(x), snap(y)))
 
 
 class Pin:
@@ -450,7 +352,7 @@ def finger_cap(x, top_y, fingers, height):
             else:
                 box(METAL[level], left, bottom_y + FINGER_BUS / 2 + FINGER_END_GAP, left + FINGER_WIDTH, top_y)
     for level in (2, 3):
-        half = VIA_SIZE / 2
+        half = VIA_SIZE[level] / 2
         for bus_y in (top_y, bottom_y):
             for index in range(max(1, int(width // 1.0))):
                 via_x = x + 0.5 + index * 1.0

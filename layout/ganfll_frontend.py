@@ -7,20 +7,15 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(os.environ.get("GANFLL_ROOT", os.getcwd()))
+sys.path.insert(0, str(ROOT / "layout"))
+
+import sheet  # noqa: E402
+from sheet import ACTIV, CONT, GATPOLY, LABEL, METAL, NWELL, PAD, VIA, VIA_SIZE, WIRE, snap, um  # noqa: E402,F401
+
 SCHEMATIC = ROOT / "ip" / "ganfll_frontend.spice"
 OUTPUT = Path(os.environ.get("GANFLL_LAYOUT", ROOT / "build" / "layout" / "ganfll_frontend.gds"))
 
-# SG13G2 layers
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-LABEL = {level: (layer[0], 25) for level, layer in METAL.items()}
 PIN_PAD = (8, 2)
-
-# via and pad sizes with some room over the rules
-VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
-PAD = {1: (0.30, 0.36), 2: (0.40, 0.40), 3: (0.40, 0.40), 4: (0.40, 0.40), 5: (1.0, 1.0), 6: (1.7, 1.7)}
-WIRE = 0.30
 LANE_WIDTH = 0.40
 TRACK_PITCH = 0.80
 POWER_WIDTH = 1.0
@@ -28,51 +23,16 @@ DEVICE_GAP = 0.8
 TOP_WIDTH = 1.7
 
 
-def fail(message):
-    # KLayout ends a script that raises SystemExit with status 0, so leave through sys.exit(1)
-    print(f"ganfll_frontend layout: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 # schematic
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
 
 
-def read_schematic(path):
-    """Ports and devices of the front end's subcircuit, sizes in um."""
-    joined = []
-    for line in path.read_text().splitlines():
-        line = line.split("$", 1)[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    ports, devices, inside = [], {}, False
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == "ganfll_frontend":
-            inside, ports = True, words[2:]
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("x"):
-            models = [i for i, word in enumerate(words) if word in MODELS]
-            if len(models) != 1:
-                fail(f"cannot read the model of {words[0]}")
-            at = models[0]
-            parameters = {}
-            for word in words[at + 1:]:
-                key, value = word.split("=")
-                parameters[key] = float(value[:-1]) if value.endswith("u") else float(value)
-            devices[words[0].lower()] = (words[at], words[1:at], parameters)
-    if not devices or not ports:
-        fail(f"no ganfll_frontend subcircuit in {path}")
-    return ports, devices
+def fail(message):
+    sheet.fail("ganfll_frontend", message)
 
 
-PORTS, DEVICES = read_schematic(SCHEMATIC)
+PORTS, DEVICES = sheet.read_schematic(SCHEMATIC, "ganfll_frontend", MODELS)
 
 
 def chain(prefix):
@@ -93,72 +53,11 @@ def chain(prefix):
 
 # drawing
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ganfll_frontend")
-pcells = {}
+drawing = sheet.Sheet("ganfll_frontend")
+layout, top = drawing.layout, drawing.top
+box, pcell, place, boxes, via = drawing.box, drawing.pcell, drawing.place, drawing.boxes, drawing.via
+hline, vline, label = drawing.hline, drawing.vline, drawing.label
 drawn = set()
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def um(value):
-    return f"{snap(value):.3f}u"
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-
-def pcell(name, **parameters):
-    key = (name, tuple(sorted(parameters.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", parameters)
-        if cell is None:
-            fail(f"the kit has no PCell {name}")
-        pcells[key] = cell
-    return pcells[key]
-
-
-def place(cell, x, y, mirror=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 0.0, mirror, snap(x), snap(y))))
-
-
-def boxes(cell, layer):
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-    region.merge()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
-                  key=lambda b: (b.left, b.bottom))
-
-
-def via(x, y, lower, upper):
-    """Single vias from metal level lower up to upper, with a pad on every metal between."""
-    x, y = snap(x), snap(y)
-    for level in range(lower, upper + 1):
-        width, height = PAD[level]
-        box(METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    for level in range(lower, upper):
-        half = VIA_SIZE[level] / 2
-        box(VIA[level], x - half, y - half, x + half, y + half)
-
-
-def hline(level, x0, x1, y, width=WIRE):
-    x0, x1 = sorted((x0, x1))
-    box(METAL[level], x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
-
-
-def vline(level, x, y0, y1, width=WIRE):
-    y0, y1 = sorted((y0, y1))
-    box(METAL[level], x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(*LABEL[level])).insert(db.DText(text, snap(x), snap(y)))
 
 
 class Pin:
