@@ -77,12 +77,12 @@ the result column gives what it printed.
      - The integrator's dummy follower and its two cascode boosts are feedback loops with no stability run.
      - fails the specification's stability requirement
      - A 25 fF capacitor on each boost output; the boosts had 37 to 41 degrees of phase margin without it.
-     - ``benches/stability.py`` at every corner (follower_phase_margin, boost1_phase_margin, boost2_phase_margin), Tian's probe at the lock VCTRL, 1.08 and 1.32 V, both ranges, output gated either way. Run: at least 69.5, 65.7 and 66.1 degrees at typical, 71.0, 68.8 and 68.1 slow, 77.5, 63.2 and 63.1 fast.
+     - ``benches/stability.py`` at every corner (follower_phase_margin, boost1_phase_margin, boost2_phase_margin), Tian's probe at the lock VCTRL, 1.08 and 1.32 V, both ranges, output gated either way, swept from 100 Hz. Run (CI run of d0a1612, with the integrator's own bias): at least 71.2, 73.2 and 73.5 degrees at typical, 78.4, 75.3 and 74.2 slow, 61.1, 71.8 and 72.3 fast. The crossings (``make crossings``) give 61.1 degrees or more.
    * - R14
      - At ff, bcs, 125 °C and 1.08 V the loop locks with VCTRL at 0.286 V, below the integrator's range.
      - margin
      - The VCO's V-to-I device is twice as long, so the loop locks higher, and the boost device is 0.6u/4u.
-     - ``benches/integrator.py`` (integrator_gain_at_lock) and ``benches/vco.py`` (vco_lock_above_low_end) at every corner. Run: the loop locks at 0.361 V there with 70.6 dB of gain (65.5 dB at 0.288 V before). The integrator keeps 70 dB only above about 0.34 V, listed.
+     - ``benches/integrator.py`` (integrator_gain_at_lock) and ``benches/vco.py`` (vco_lock_above_low_end) at every corner. Run: the loop locks at 0.361 V there with 70.6 dB of gain (65.5 dB at 0.288 V before), and with the integrator's own bias, whose current rises with temperature, 75.6 dB (CI run of d0a1612). The integrator's range below the lock level was not run again since the boost change, listed.
    * - R10
      - At typical, FT 0x800 and TC 8, the loop locked 0.27% below the period of its own front-end table.
      - fails model_agreement, adds to the supply rows
@@ -127,9 +127,12 @@ the result column gives what it printed.
      - margin
      - Loop gain near 1 (C_INT 1.25 pF), runs of about twelve updates measured over three, a 1 ns step
        limit in both ranges, and CPU goals for the command benches.
-     - .ci/run prints the whole run's CPU time; the figures are in the README. The slow range's gain is
-       not near 1 at every corner: about 1.8 at ff and -40 °C and about 0.2 at ss, wcs and 125 °C,
-       listed with slow_error.
+     - .ci/run prints the whole run's CPU time; the figures are in the README. The integrator's Gm now
+       follows 1/R, not 1/T (its own rppd bias), and the slow range settles at every corner: about 0.5
+       an update at ss, wcs and 125 °C and about 1.4 at ff and -40 °C, where it rang at 1.8 before. The
+       lock bench gives 0.90, 0.82 and 0.61 in the fast range (CI run of d0a1612). Every ngspice run
+       under make test takes one of eight slots, so the runs of all benches never outnumber the cores.
+       Still over the plan's budget, listed.
    * - R20
      - The loop-gain measure (ratios of consecutive update errors within 2e-4 to 2e-2) cannot see a gain
        near 1.
@@ -153,9 +156,10 @@ the result column gives what it printed.
        settled again. The fast range gained nothing from it (a stepped point needed as many updates
        as a run from EN) and keeps a run for every point. See the design notes (Whole loop).
      - Row stepped_supply_agreement: the slow bench runs 27 °C and 1.08 V alone at every corner and
-       prints the stepped point against it (±0.01%). Run at typical outside CI before the row existed:
-       the six stepped points were within 0.004% of the separate runs of the signoff run at 0678be1.
-       .ci/run's CPU total, in the README.
+       prints the stepped point against it (±0.01%). The slow range is measured two updates after it
+       first comes within 1e-4, since a point closing in by half an update passed that check up to
+       0.011% short (+0.0112% at the slow corner in the CI run of 7a8d842). Run: see the README for the
+       CI run of d0a1612. .ci/run's CPU total, in the README.
    * - R23
      - RST and INT cannot come from single flip-flops, since each starts on a rising edge and ends on a
        falling one.
@@ -211,3 +215,14 @@ the result column gives what it printed.
      - c0 and tap are labelled on metal in the top cell, as every port is.
      - The layout fault (``tests/faults/frontend_fine_node_on_a_lane.patch``) runs the trim bench to its
        figure: step_pct 0.33 to 0.38%.
+   * - L1
+     - Found while drawing the drivers: net CK1 had two drivers, the output clock chain's first inverter
+       (from CKI) and the discharge flip-flop's third clock inverter (from CKS), which switched about two
+       inverter delays apart and fought on every edge.
+     - margin, moves the discharge window
+     - The flip-flop's clock is a net of its own (CKF). The master's pull-down went from 0.31 to 0.26 µm
+       to balance the DIS delays again, and the drawn drivers' D2 capacitor from 1.95 to 1.9 µm high.
+     - ``benches/drivers_supply.py`` at every corner (discharge_window_supply) and ``benches/ranges.py``
+       in signoff/ganfll_frontend.toml. Run: see R8 and R19. With the extracted drivers the window moves
+       -50.9, -121.6 and -26.1 ps/V (``signoff sim`` on a copy of signoff/ganfll.toml that gives the
+       drivers their layout), so the whole loop still simulates the drivers' schematic, listed.
