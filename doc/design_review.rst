@@ -58,7 +58,7 @@ the result column gives what it printed.
      - false figure
      - Bridge levels from each point's VDD, thresholds at VDD/2, edges and delays of 0.1 ns. Since S2 the
        bridges no longer reach the window, which the discharge flip-flop takes from the VCO's edges.
-     - ``benches/drivers_supply.py`` (row discharge_window_supply), window less the VCO period at 1.08 and 1.32 V. Run (signoff run of 2026-12-22 at commit 0678be1 (extracted front end)): +0.34 ps/V (typical), +2.11 ps/V (slow) and -1.13 ps/V (fast), against 5 ps/V. The first run, through the bridges and before the flip-flop, gave -10.6 ps/V at typical. See R12 for the two instant rows.
+     - ``benches/drivers_supply.py`` (row discharge_window_supply), window less the VCO period at 1.08 and 1.32 V. Run (CI run of d0a1612, extracted front end, drivers' schematic with the flip-flop's clock on its own net, L1): -0.18 ps/V (typical), +0.81 ps/V (slow) and -1.05 ps/V (fast), against 5 ps/V; +0.34, +2.11 and -1.13 ps/V at 0678be1. The first run, through the bridges and before the flip-flop, gave -10.6 ps/V at typical. See R12 for the two instant rows.
    * - R9
      - CI time was understated and could pass the 120-minute limit.
      - margin
@@ -101,7 +101,9 @@ the result column gives what it printed.
        (fast range) and +615 (slow), so F = -3198 and R = +1415 ppm/V. Whole loop: -696 and +1687, so
        F = -3177 and R = +2482. The integrator's offset gives +37 and +27 ppm/V. The loop adds no fixed
        term to the front end's and about +1050 ppm/V of relative terms that are not located yet. The
-       two kinds cancel in the fast range only in part. Not run at the slow or fast corner.
+       two kinds cancel in the fast range only in part. Not run at the slow or fast corner. The row
+       itself: 4480, 5128 and 1266 ppm/V in the CI run of d0a1612, unmet at typical and slow; the 1 ns
+       step's scatter moves it by about 1000 ppm/V (doc/design_notes.rst, Whole loop).
    * - R15
      - The dummy follower sits 15 mV above VCTRL in the locked loop, so OUT jumps at every gating edge.
      - margin, adds to R11
@@ -205,9 +207,10 @@ the result column gives what it printed.
        range's wiring capacitance, so the ratio holds over the MIM corner. A MIM from c0 to pre keeps
        pre's capacitance at 0xFFF, and the slow-range T-switch pull-ups are 1 µm long against leakage.
      - ``benches/ranges.py`` in signoff/ganfll_frontend.toml, rows slow_ratio_000, _800 and _fff (3.996 to
-       4.004). Run: ``signoff run signoff/ganfll_frontend.toml`` at 46569e9, with the front end and the
-       drivers both extracted, gave 3.9965, 3.9995 and 4.0007 at typical, 3.9989, 4.0011 and 4.0025 at
-       the slow corner, and 4.0036, 4.0016 and 3.9970 at the fast corner.
+       4.004). Run: the CI run of d0a1612, with the front end and the drivers both extracted and the
+       drivers' D2 capacitor 1.9 µm high (L1), gave 3.9969, 3.9992 and 4.0004 at typical, 3.9994,
+       4.0014 and 4.0028 at the slow corner, and 4.0032, 4.0013 and 3.9968 at the fast corner, and the
+       configuration ended SIGNOFF PASS.
    * - Smaller
      - The benches probe v(xfe.c0) and v(xfe.tap), which are not ports, and under a layout fault only
        labelled nets are probed.
