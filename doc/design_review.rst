@@ -72,7 +72,7 @@ the result column gives what it printed.
      - false figure
      - The two instant rows (discharge_on_supply, discharge_off_supply) are dropped. The window row
        stays at 5 ps/V and runs at every corner with the discharge flip-flop.
-     - ``benches/drivers_supply.py`` at every corner, as for R8. The instants now move -860 ps/V (typical) and are printed only.
+     - ``benches/drivers_supply.py`` at every corner, as for R8. The instants now move -945 ps/V each (typical, CI run of d0a1612) and are printed only.
    * - R13
      - The integrator's dummy follower and its two cascode boosts are feedback loops with no stability run.
      - fails the specification's stability requirement
