@@ -10,16 +10,13 @@ ROOT = Path(os.environ.get("GANFLL_ROOT", os.getcwd()))
 sys.path.insert(0, str(ROOT / "layout"))
 
 import sheet  # noqa: E402
-from sheet import ACTIV, CONT, GATPOLY, LABEL, METAL, NWELL, PAD, VIA, VIA_SIZE, WIRE, snap, um  # noqa: E402,F401
+from sheet import (ACTIV, CONT, GATPOLY, LABEL, LANE_WIDTH, METAL, NWELL, PAD, POWER, POWER_WIDTH,  # noqa: E402,F401
+                   TRACK_PITCH, VIA, VIA_SIZE, WIRE, Pin, snap, um)
 
 SCHEMATIC = ROOT / "ip" / "ganfll_drivers.spice"
 OUTPUT = Path(os.environ.get("GANFLL_DRIVERS_LAYOUT", ROOT / "build" / "layout" / "ganfll_drivers.gds"))
 
-LANE_WIDTH = 0.40
-TRACK_PITCH = 0.80
-POWER_WIDTH = 1.0
 DEVICE_GAP = 0.8
-POWER = ("VSS", "VDD")
 
 
 # schematic
@@ -43,13 +40,6 @@ hline, vline, label = drawing.hline, drawing.vline, drawing.label
 drawn = set()
 
 
-class Pin:
-    """The end of a device's stub that faces the channel: M2 from the NMOS row, M4 from the PMOS row."""
-
-    def __init__(self, net, x, y, level=2):
-        self.net, self.x, self.y, self.level = net, x, y, level
-
-
 # transistors, as in the front end's row
 
 def device_cell(name):
@@ -69,45 +59,9 @@ def mos(name, x, base, mirror, rail=None):
     drawn.add(name)
     drain, gate, source, _ = nodes
     cell = device_cell(name)
-    active = boxes(cell, ACTIV)[0]
-    strips = boxes(cell, METAL[1])
-    fingers = [b for b in boxes(cell, GATPOLY) if b.height() > active.height()]
-    left_x, right_x = active.left - 0.55, active.right + 0.55
-    x0 = snap(x - (left_x - 0.15))
-    sign = -1.0 if mirror else 1.0
-    origin = snap(base + (active.top + 3.0 if mirror else 1.2))
-
-    def y(local):
-        return origin + sign * local
-
-    def rect(layer, a, b, c, d):
-        box(layer, x0 + a, y(b), x0 + c, y(d))
-
-    place(cell, x0, origin, mirror)
-
-    # gate
-    bar = active.top + 0.30
-    gate_x = (min(f.left for f in fingers) + max(f.right for f in fingers)) / 2
-    for finger in fingers:
-        rect(GATPOLY, finger.left, finger.top - 0.01, finger.right, bar + 0.01)
-    rect(GATPOLY, min(min(f.left for f in fingers), gate_x - 0.18), bar,
-         max(max(f.right for f in fingers), gate_x + 0.18), bar + 0.36)
-    contact = bar + 0.18
-    rect(CONT, gate_x - 0.08, contact - 0.08, gate_x + 0.08, contact + 0.08)
-    rect(METAL[1], gate_x - 0.15, contact - 0.20, gate_x + 0.15, contact + 0.20)
-    via(x0 + gate_x, y(contact), 1, 2)
-    stub_top = contact + 0.55
-    rect(METAL[2], gate_x - 0.15, contact, gate_x + 0.15, stub_top)
-
-    # sources to the lower M2 bar, drains to the upper one, both turning up beside the device
-    sources, drains = strips[0::2], strips[1::2]
-    for strip, reach, pad in [(s, 1.25, 1.05) for s in sources] + [(d, 0.50, 0.30) for d in drains]:
-        center = strip.center().x
-        rect(METAL[1], center - 0.08, active.bottom - reach, center + 0.08, strip.bottom + 0.01)
-        rect(METAL[1], center - 0.15, active.bottom - reach, center + 0.15, active.bottom - reach + 0.40)
-        via(x0 + center, y(active.bottom - pad), 1, 2)
-    rect(METAL[2], left_x - 0.15, active.bottom - 1.2, sources[-1].center().x + 0.15, active.bottom - 0.9)
-    rect(METAL[2], drains[0].center().x - 0.15, active.bottom - 0.45, right_x + 0.15, active.bottom - 0.15)
+    device = drawing.transistor(cell, x, base, mirror)
+    active, left_x, right_x, x0 = device.active, device.left_x, device.right_x, device.x0
+    gate_x, stub_top, y, rect = device.gate_x, device.stub_top, device.y, device.rect
     rect(METAL[2], right_x - 0.15, active.bottom - 0.45, right_x + 0.15, stub_top)
     pins = [Pin(gate, x0 + gate_x, y(stub_top)), Pin(drain, x0 + right_x, y(stub_top))]
     if rail is not None and source in POWER:
@@ -136,17 +90,7 @@ def width(entry):
 # channel
 
 def lanes(order, bottom):
-    """Height of each lane of the channel, bottom up. Nets that share a lane must not overlap in x."""
-    found, level = {}, bottom
-    for lane in order:
-        size = POWER_WIDTH if any(net in POWER for net in lane) else LANE_WIDTH
-        level += size / 2
-        for net in lane:
-            if net in found:
-                fail(f"net {net} has two lanes")
-            found[net] = level
-        level += size / 2 + TRACK_PITCH - LANE_WIDTH
-    return found, level
+    return sheet.lanes(order, bottom, "ganfll_drivers")
 
 
 def route(pins, lane_y):
@@ -340,17 +284,9 @@ FINGER_HEIGHT = 1.9
 
 def finger_cap(x, top_y, fingers, height):
     """Fingers on M2 to M4 between a bus at top_y and one height below it. Returns the right edge."""
-    width = fingers * (FINGER_WIDTH + FINGER_SPACE) - FINGER_SPACE
     bottom_y = top_y - height
-    for level in (2, 3, 4):
-        for bus_y in (top_y, bottom_y):
-            box(METAL[level], x, bus_y - FINGER_BUS / 2, x + width, bus_y + FINGER_BUS / 2)
-        for index in range(fingers):
-            left = x + index * (FINGER_WIDTH + FINGER_SPACE)
-            if index % 2:
-                box(METAL[level], left, bottom_y, left + FINGER_WIDTH, top_y - FINGER_BUS / 2 - FINGER_END_GAP)
-            else:
-                box(METAL[level], left, bottom_y + FINGER_BUS / 2 + FINGER_END_GAP, left + FINGER_WIDTH, top_y)
+    width = drawing.comb(x, bottom_y, top_y, (2, 3, 4), fingers, FINGER_BUS, FINGER_WIDTH, FINGER_SPACE,
+                         FINGER_END_GAP)
     for level in (2, 3):
         half = VIA_SIZE[level] / 2
         for bus_y in (top_y, bottom_y):
@@ -379,13 +315,6 @@ for net in PORTS + list(PROBED):
         fail(f"port {net} has no track to label")
     label(3, net, min(spans[net]), lane_y[net])
 
-missing = sorted(set(DEVICES) - drawn)
-if missing:
-    fail("not drawn: " + " ".join(missing))
-
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
-extent = top.dbbox()
-print(f"ganfll_drivers: {len(drawn)} devices, {extent.width():.1f} x {extent.height():.1f} um, written to {OUTPUT}")
+drawing.write(OUTPUT, DEVICES, drawn)
 for net in ("D1", "D2", "D2B", "D3", "D3B", "DIS", "DISB"):
     print(f"  {net} {max(spans[net]) - min(spans[net]) + stubs[net]:.2f} um")

@@ -10,15 +10,13 @@ ROOT = Path(os.environ.get("GANFLL_ROOT", os.getcwd()))
 sys.path.insert(0, str(ROOT / "layout"))
 
 import sheet  # noqa: E402
-from sheet import ACTIV, CONT, GATPOLY, LABEL, METAL, NWELL, PAD, VIA, VIA_SIZE, WIRE, snap, um  # noqa: E402,F401
+from sheet import (ACTIV, CONT, GATPOLY, LABEL, LANE_WIDTH, METAL, NWELL, PAD, POWER, POWER_WIDTH,  # noqa: E402,F401
+                   TRACK_PITCH, VIA, VIA_SIZE, WIRE, Pin, snap, um)
 
 SCHEMATIC = ROOT / "ip" / "ganfll_frontend.spice"
 OUTPUT = Path(os.environ.get("GANFLL_LAYOUT", ROOT / "build" / "layout" / "ganfll_frontend.gds"))
 
 PIN_PAD = (8, 2)
-LANE_WIDTH = 0.40
-TRACK_PITCH = 0.80
-POWER_WIDTH = 1.0
 DEVICE_GAP = 0.8
 TOP_WIDTH = 1.7
 
@@ -60,13 +58,6 @@ hline, vline, label = drawing.hline, drawing.vline, drawing.label
 drawn = set()
 
 
-class Pin:
-    """The top of a vertical stub (M2 from the device row, M4 from the capacitor array)."""
-
-    def __init__(self, net, x, y, level=2):
-        self.net, self.x, self.y, self.level = net, x, y, level
-
-
 # transistors
 
 def mos(name, x, base=0.0, mirror=False, down=()):
@@ -82,45 +73,9 @@ def mos(name, x, base=0.0, mirror=False, down=()):
     drain, gate, source, _ = nodes
     kind = "nmos" if model.endswith("nmos") else "pmos"
     cell = pcell(kind, w=um(parameters["w"]), l=um(parameters["l"]), ng=int(parameters.get("ng", 1)))
-    active = boxes(cell, ACTIV)[0]
-    strips = boxes(cell, METAL[1])
-    fingers = [b for b in boxes(cell, GATPOLY) if b.height() > active.height()]
-    left_x, right_x = active.left - 0.55, active.right + 0.55
-    x0 = snap(x - (left_x - 0.15))
-    sign = -1.0 if mirror else 1.0
-    origin = snap(base + (active.top + 3.0 if mirror else 1.2))
-
-    def y(local):
-        return origin + sign * local
-
-    def rect(layer, a, b, c, d):
-        box(layer, x0 + a, y(b), x0 + c, y(d))
-
-    place(cell, x0, origin, mirror)
-
-    # gate
-    bar = active.top + 0.30
-    gate_x = (min(f.left for f in fingers) + max(f.right for f in fingers)) / 2
-    for finger in fingers:
-        rect(GATPOLY, finger.left, finger.top - 0.01, finger.right, bar + 0.01)
-    rect(GATPOLY, min(min(f.left for f in fingers), gate_x - 0.18), bar,
-         max(max(f.right for f in fingers), gate_x + 0.18), bar + 0.36)
-    contact = bar + 0.18
-    rect(CONT, gate_x - 0.08, contact - 0.08, gate_x + 0.08, contact + 0.08)
-    rect(METAL[1], gate_x - 0.15, contact - 0.20, gate_x + 0.15, contact + 0.20)
-    via(x0 + gate_x, y(contact), 1, 2)
-    stub_top = contact + 0.55
-    rect(METAL[2], gate_x - 0.15, contact, gate_x + 0.15, stub_top)
-
-    # sources and drains
-    sources, drains = strips[0::2], strips[1::2]
-    for strip, reach, pad in [(s, 1.25, 1.05) for s in sources] + [(d, 0.50, 0.30) for d in drains]:
-        center = strip.center().x
-        rect(METAL[1], center - 0.08, active.bottom - reach, center + 0.08, strip.bottom + 0.01)
-        rect(METAL[1], center - 0.15, active.bottom - reach, center + 0.15, active.bottom - reach + 0.40)
-        via(x0 + center, y(active.bottom - pad), 1, 2)
-    rect(METAL[2], left_x - 0.15, active.bottom - 1.2, sources[-1].center().x + 0.15, active.bottom - 0.9)
-    rect(METAL[2], drains[0].center().x - 0.15, active.bottom - 0.45, right_x + 0.15, active.bottom - 0.15)
+    device = drawing.transistor(cell, x, base, mirror)
+    active, left_x, right_x, x0 = device.active, device.left_x, device.right_x, device.x0
+    gate_x, bar, stub_top, y, rect = device.gate_x, device.bar, device.stub_top, device.y, device.rect
     if mirror:
         pins = [Pin(gate, x0 + gate_x, y(stub_top))]
         for net, side_x, bar in ((source, left_x, active.bottom - 1.05), (drain, right_x, active.bottom - 0.30)):
@@ -331,20 +286,7 @@ def strip(entries, x, base=0.0, down=None):
 
 
 def lanes(order, bottom):
-    """Height of each lane of a channel, bottom up. Nets in one lane must not overlap in x."""
-    found, level = {}, bottom
-    for lane in order:
-        if not lane:
-            level += TRACK_PITCH
-            continue
-        size = POWER_WIDTH if any(net in POWER for net in lane) else LANE_WIDTH
-        level += size / 2
-        for net in lane:
-            if net in found:
-                fail(f"net {net} has two lanes in one channel")
-            found[net] = level
-        level += size / 2 + TRACK_PITCH - LANE_WIDTH
-    return found, level
+    return sheet.lanes(order, bottom, "ganfll_frontend")
 
 
 def route(pins, lane_y, reach_to=None):
@@ -373,7 +315,6 @@ def route(pins, lane_y, reach_to=None):
     return spans
 
 
-POWER = ("VSS", "VDD")
 
 
 # the row under the array: TC switches and segments, divider, reset, R0, discharge, sampling
@@ -456,15 +397,7 @@ def draw_mom(x, y, height):
     """
     width = mom_width()
     bottom_y, top_y = y - 0.30, y + height - MOM_BUS / 2
-    for level in MOM_LAYERS:
-        box(METAL[level], x, bottom_y - MOM_BUS / 2, x + width, bottom_y + MOM_BUS / 2)
-        box(METAL[level], x, top_y - MOM_BUS / 2, x + width, top_y + MOM_BUS / 2)
-        for index in range(MOM_FINGERS):
-            left = x + index * (FINGER_WIDTH + FINGER_SPACE)
-            if index % 2:
-                box(METAL[level], left, bottom_y, left + FINGER_WIDTH, top_y - MOM_BUS / 2 - FINGER_END_GAP)
-            else:
-                box(METAL[level], left, bottom_y + MOM_BUS / 2 + FINGER_END_GAP, left + FINGER_WIDTH, top_y)
+    drawing.comb(x, bottom_y, top_y, MOM_LAYERS, MOM_FINGERS, MOM_BUS, FINGER_WIDTH, FINGER_SPACE, FINGER_END_GAP)
     for level in MOM_LAYERS[:-1]:
         half = VIA_SIZE[level] / 2
         for bus_y in (bottom_y, top_y):
@@ -766,11 +699,4 @@ missing = sorted(set(PORTS) - labelled)
 if missing:
     fail("ports with no label: " + " ".join(missing))
 
-missing = sorted(set(DEVICES) - drawn)
-if missing:
-    fail("not drawn: " + " ".join(missing))
-
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
-extent = top.dbbox()
-print(f"ganfll_frontend: {len(drawn)} devices, {extent.width():.1f} x {extent.height():.1f} um, written to {OUTPUT}")
+drawing.write(OUTPUT, DEVICES, drawn)

@@ -14,6 +14,12 @@ VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD = {1: (0.30, 0.36), 2: (0.40, 0.40), 3: (0.40, 0.40), 4: (0.40, 0.40), 5: (1.0, 1.0), 6: (1.7, 1.7)}
 WIRE = 0.30
 
+# routing channels
+LANE_WIDTH = 0.40
+TRACK_PITCH = 0.80
+POWER_WIDTH = 1.0
+POWER = ("VSS", "VDD")
+
 
 def fail(block, message):
     # KLayout ends a script that raises SystemExit with status 0, so leave through sys.exit(1)
@@ -52,6 +58,31 @@ def read_schematic(path, block, models):
     if not devices or not ports:
         fail(block, f"no {block} subcircuit in {path}")
     return ports, devices
+
+
+class Pin:
+    """The end of a stub that a route picks up: net, position and metal level."""
+
+    def __init__(self, net, x, y, level=2):
+        self.net, self.x, self.y, self.level = net, x, y, level
+
+
+def lanes(order, bottom, block):
+    """Height of each lane of a channel, bottom up; an empty lane is a free track. Nets in one lane
+    must not overlap in x."""
+    found, level = {}, bottom
+    for lane in order:
+        if not lane:
+            level += TRACK_PITCH
+            continue
+        size = POWER_WIDTH if any(net in POWER for net in lane) else LANE_WIDTH
+        level += size / 2
+        for net in lane:
+            if net in found:
+                fail(block, f"net {net} has two lanes in one channel")
+            found[net] = level
+        level += size / 2 + TRACK_PITCH - LANE_WIDTH
+    return found, level
 
 
 def snap(value):
@@ -116,3 +147,81 @@ class Sheet:
 
     def label(self, level, text, x, y):
         self.top.shapes(self.layout.layer(*LABEL[level])).insert(db.DText(text, snap(x), snap(y)))
+
+    def comb(self, x, bottom_y, top_y, levels, fingers, bus, finger, space, end_gap):
+        """A metal finger capacitor: a bus at bottom_y and one at top_y on each level, and fingers from
+        alternate buses that stop end_gap short of the other."""
+        width = fingers * (finger + space) - space
+        for level in levels:
+            for bus_y in (bottom_y, top_y):
+                self.box(METAL[level], x, bus_y - bus / 2, x + width, bus_y + bus / 2)
+            for index in range(fingers):
+                left = x + index * (finger + space)
+                if index % 2:
+                    self.box(METAL[level], left, bottom_y, left + finger, top_y - bus / 2 - end_gap)
+                else:
+                    self.box(METAL[level], left, bottom_y + bus / 2 + end_gap, left + finger, top_y)
+        return width
+
+    def write(self, output, devices, drawn):
+        """Write the GDS once every device of the schematic is drawn."""
+        missing = sorted(set(devices) - drawn)
+        if missing:
+            fail(self.block, "not drawn: " + " ".join(missing))
+        output.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(output))
+        extent = self.top.dbbox()
+        print(f"{self.block}: {len(drawn)} devices, {extent.width():.1f} x {extent.height():.1f} um, written to {output}")
+
+    def transistor(self, cell, x, base, mirror):
+        """Place a PCell transistor with its left edge at x and draw what every row device shares: the
+        gate contact on a poly bar above the fingers with its M2 stub, and the sources and drains on M1
+        down to a lower and an upper M2 bar. A mirrored device is drawn upside down."""
+        return Transistor(self, cell, x, base, mirror)
+
+
+class Transistor:
+    """A placed transistor in local coordinates, which run up from the device, or down if mirrored."""
+
+    def __init__(self, sheet, cell, x, base, mirror):
+        self.sheet = sheet
+        self.active = active = sheet.boxes(cell, ACTIV)[0]
+        strips = sheet.boxes(cell, METAL[1])
+        fingers = [b for b in sheet.boxes(cell, GATPOLY) if b.height() > active.height()]
+        self.left_x, self.right_x = active.left - 0.55, active.right + 0.55
+        self.x0 = snap(x - (self.left_x - 0.15))
+        self.sign = -1.0 if mirror else 1.0
+        self.origin = snap(base + (active.top + 3.0 if mirror else 1.2))
+        sheet.place(cell, self.x0, self.origin, mirror)
+
+        # gate
+        self.bar = bar = active.top + 0.30
+        self.gate_x = gate_x = (min(f.left for f in fingers) + max(f.right for f in fingers)) / 2
+        for finger in fingers:
+            self.rect(GATPOLY, finger.left, finger.top - 0.01, finger.right, bar + 0.01)
+        self.rect(GATPOLY, min(min(f.left for f in fingers), gate_x - 0.18), bar,
+                  max(max(f.right for f in fingers), gate_x + 0.18), bar + 0.36)
+        contact = bar + 0.18
+        self.rect(CONT, gate_x - 0.08, contact - 0.08, gate_x + 0.08, contact + 0.08)
+        self.rect(METAL[1], gate_x - 0.15, contact - 0.20, gate_x + 0.15, contact + 0.20)
+        sheet.via(self.x0 + gate_x, self.y(contact), 1, 2)
+        self.stub_top = contact + 0.55
+        self.rect(METAL[2], gate_x - 0.15, contact, gate_x + 0.15, self.stub_top)
+
+        # sources to the lower M2 bar, drains to the upper one
+        self.sources, self.drains = strips[0::2], strips[1::2]
+        for strip, reach, pad in [(s, 1.25, 1.05) for s in self.sources] + [(d, 0.50, 0.30) for d in self.drains]:
+            center = strip.center().x
+            self.rect(METAL[1], center - 0.08, active.bottom - reach, center + 0.08, strip.bottom + 0.01)
+            self.rect(METAL[1], center - 0.15, active.bottom - reach, center + 0.15, active.bottom - reach + 0.40)
+            sheet.via(self.x0 + center, self.y(active.bottom - pad), 1, 2)
+        self.rect(METAL[2], self.left_x - 0.15, active.bottom - 1.2, self.sources[-1].center().x + 0.15,
+                  active.bottom - 0.9)
+        self.rect(METAL[2], self.drains[0].center().x - 0.15, active.bottom - 0.45, self.right_x + 0.15,
+                  active.bottom - 0.15)
+
+    def y(self, local):
+        return self.origin + self.sign * local
+
+    def rect(self, layer, a, b, c, d):
+        self.sheet.box(layer, self.x0 + a, self.y(b), self.x0 + c, self.y(d))
