@@ -5,8 +5,9 @@ The front end (``ganfll_frontend``) is drawn by ``layout/ganfll_frontend.py``, a
 ``make layout`` runs into ``build/layout/ganfll_frontend.gds``. Every device is the kit's PCell (rppd,
 rsil, cmim, nmos, pmos, and ptap1 and ntap1 for the ties), and every size is read from
 ``ip/ganfll_frontend.spice``, so a change of a size there is drawn on the next ``make layout``. The
-placement and the wiring are written out in the script for this block. ``make layout-png`` draws the
-picture below from the same GDS.
+placement and the wiring are written out in the script for this block, and the layers, the schematic
+reader, the row transistor, the channel lanes and the finger capacitors come from ``layout/sheet.py``,
+which the drivers' script shares. ``make layout-png`` draws the picture below from the same GDS.
 
 .. image:: frontend_layout.png
    :width: 500

@@ -29,7 +29,7 @@ ganfll_frontend simulates its layout as Magic extracts it, and the other blocks 
 V, 125 °C. Rows that sweep temperature or supply do so at the corner's process and passives. Rows not
 met, and parts not built yet, are listed in `signoff/pending`. The commits after d0a1612 change
 `signoff/pending`, the documents and the layout scripts' structure (with the same geometry), and CI ran
-again on a clean clone of 8aee27e (see CPU time below).
+again on a clean clone of 5c27f30 (see CPU time below).
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
