@@ -328,16 +328,16 @@ Whole loop
   run of 7a8d842. At ss, wcs and 125 C the update error fell by about half an update (-11.6, -5.9,
   -3.0, -1.6, -0.95, -0.63, -0.47%), and at ff, bcs, -40 C and 1.32 V it alternated and settled in
   about six updates (+0.16, -0.55, -0.16, -0.30, -0.24, -0.26%), where it had rung between +1.65%
-  and -3.61%.
-  slow_error was -0.338% (typical), -0.354% (slow) and -0.275% (fast), and
+  and -3.61%. slow_error was -0.338% (typical), -0.354% (slow) and -0.275% (fast), and
   supply_sensitivity_slow 2500, 2622 and 1399 ppm/V.
 * The same run gave stepped_supply_agreement +0.0016% (typical), +0.0112% (slow) and -0.0032%
   (fast). At the slow corner the point run alone was still rising by about half its distance an
   update when its three updates came within the 1e-4 check (-0.050, -0.030, -0.018, -0.013, -0.015%),
   and the stepped point came from above. Three settling checks have now missed the row at one corner
   by about 0.001%: 5e-4 (+0.0117% at typical), 2e-4 (+0.0116% at the slow corner, outside CI) and
-  1e-4 (+0.0112%). A check that also bounds the trend of the measured updates, or two more updates
-  after the check, would take the residue below 0.003% for about 35 CPU s a point.
+  1e-4 (+0.0112%). The slow range is now measured two updates after it first passes the check, which
+  takes a quarter of the residue for about 35 CPU s a point. The CI run of d0a1612 then gave +0.0049%
+  (typical) and +0.0056% (slow).
 * supply_sensitivity_fast came out 5568 ppm/V at typical and 10094 at the slow corner in that run,
   against 3682 and 5203 the run before. A 16 us run at typical, 27 C (FT 1981, TC 6) shows why the
   figure moves: once locked, the update error wanders by +-0.02% over a few updates at 1.08 V
@@ -346,7 +346,13 @@ Whole loop
   trim point, so the scatter of three points of three updates each moves it by about 1000 ppm/V. With
   the long run's mean at 1.08 V and the CI run's trim point (-0.006%), the 1.08 V half-slope at
   typical is about 5300 ppm/V, above the 4000 of the row, so the row is unmet at typical as well and
-  the terms of design review R11 stand.
+  the terms of design review R11 stand. The CI run of d0a1612 gave 4480, 5128 and 1266 ppm/V.
+* In the CI run of d0a1612 the slow bench stopped at the fast corner. At -40 C the 1.32 V point,
+  stepped 0.24 V from 1.08 V, alternated about -0.24% with the gain of about 1.4 and had not come
+  within 1e-4 over three updates (-0.250, -0.231, -0.242%) when the update error jumped to -0.117 and
+  -0.022% and fell back to -0.337%, and the 14 updates after the step ran out. The jump is not
+  explained; at that gain the loop passes numerical noise on with little damping. The run of 7a8d842,
+  with the drivers before the CK1 fix (see Drivers layout), had settled there at -0.263%.
 * Runs that stopped with 'timestep too small' and were run again took about half of the slow bench's
   CPU time (13 retries in the CI run of dd7e17a, and four of them in one slow bench at the slow
   corner with the new bias). In the one case traced, the step collapsed at a VCO edge, one bridge
