@@ -352,7 +352,7 @@ Whole loop
   within 1e-4 over three updates (-0.250, -0.231, -0.242%) when the update error jumped to -0.117 and
   -0.022% and fell back to -0.337%, and the 14 updates after the step ran out. The jump is not
   explained; at that gain the loop passes numerical noise on with little damping. The run of 7a8d842,
-  with the drivers before the CK1 fix (see Drivers layout), had settled there at -0.263%.
+  with the drivers before the CK1 fix (see Drivers layout), had settled there at about -0.248%.
 * Runs that stopped with 'timestep too small' and were run again took about half of the slow bench's
   CPU time (13 retries in the CI run of dd7e17a, and four of them in one slow bench at the slow
   corner with the new bias). In the one case traced, the step collapsed at a VCO edge, one bridge
