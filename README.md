@@ -170,7 +170,9 @@ signoff (`make lock`, `python3 benches/...`) use the extracted front end that `m
 | jitter, stability, integrator, VCO, droop | 21 to 87 s each | 60 to 120 s | 3 corners |
 
 The CI run on a clean clone of d0a1612 took 2634 s of wall time and 20,029 CPU s on 8 cores (`.ci/run`
-prints both), against the plan's 30 minutes and 10,000 CPU s, as listed in `signoff/pending`. Under
+prints both), and the run of 5c27f30, with the same figures (both configurations ended as in the tables
+above: ganfll SIGNOFF OPEN, ganfll_frontend SIGNOFF PASS), 2318 s and 17,806 CPU s, against the plan's
+30 minutes and 10,000 CPU s, as listed in `signoff/pending`. Under
 `make test` every ngspice run of the command benches first takes one of eight slots (GANFLL_SLOTS,
 `python/ganfll/spice.py`), so the runs of all benches never outnumber the cores. Before, signoff started
 the benches of every corner at once with three or four runs each, and each run's CPU time grew by up
