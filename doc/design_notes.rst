@@ -130,6 +130,11 @@ Integrator
   release in the gating bench, against 0.02 mV before. Not run: the crossings, the mismatch bench, the
   slow range in the whole loop, the supply terms and the integrator's range below the lock level.
   The gating bench's figures have tests (``tests/test_integrator_gating.py``).
+* With the integrator's own bias the stability bench stopped at the slow corner (``signoff sim`` of
+  the stability bench with the circuits of df6c5a6, outside CI): in the slow range at 1.32 V the follower's
+  loop phase was -49 degrees at 10 kHz, the bench's first point, so it could not tell negative
+  feedback. The lower current at ss and -40 C (0.66 uA against 0.79) puts the follower's first pole
+  under 10 kHz. The sweep now starts at 100 Hz, and the follower has 78.4 degrees there.
 
 VCO
 ---
@@ -339,7 +344,8 @@ Whole loop
   takes a quarter of the residue for about 35 CPU s a point. The CI run of d0a1612 then gave +0.0049%
   (typical) and +0.0056% (slow).
 * supply_sensitivity_fast came out 5568 ppm/V at typical and 10094 at the slow corner in that run,
-  against 3682 and 5203 the run before. A 16 us run at typical, 27 C (FT 1981, TC 6) shows why the
+  against 3682 and 5203 the run before. A 16 us run at typical, 27 C (FT 1981, TC 6), outside CI at
+  7a8d842 on the extracted front end, shows why the
   figure moves: once locked, the update error wanders by +-0.02% over a few updates at 1.08 V
   (-0.052% to -0.098%, mean -0.07%) and at 1.32 V (+0.009% to +0.030%, mean +0.02%), which is the
   numerical scatter of the 1 ns step. The row takes the larger of the two half-slopes from the 1.2 V
@@ -361,7 +367,8 @@ Whole loop
   decks that had stopped gave 4 stops in 12 runs within 5 us. With the phase generator's outputs
   switching in 0.2 ns instead of 0.1 ns, the same twelve ran through, but the CI run of 7a8d842
   still had 13 retries and lost the lock bench at the slow corner and the power deck, so the edges
-  are back at 0.1 ns. Without xtrtol (trtol 1) the traced deck ran through at twice the CPU time.
+  are back at 0.1 ns. The lock bench was not retried at all, because ngspice had exited with status 1
+  and the run's error named the exit status before the stop; the stop is now looked for first. Without xtrtol (trtol 1) the traced deck ran through at twice the CPU time.
   Retries now come first at 0.93 and 0.87 of the step, which cost little more than the first run,
   and every bench that runs the whole loop retries, the power bench among them (it was a deck
   that signoff ran once). The cause is not found.

@@ -37,7 +37,8 @@ xm6 D5 D5 VSS VSS sg13_lv_nmos w=2.5u l=2u
 
 * integrator's core, the same loop with rppd
 * The integrator's Gm goes as its current over n*Ut. rsil holds the main core's current nearly flat
-* over temperature, which left the loop gain 2.1 times higher at -40 C than at 125 C. From rppd,
+* over temperature, which left Gm times the VCO's relative gain 2.1 times higher at -40 C than at
+* 125 C in block runs. From rppd,
 * whose TC is small, the current is close to PTAT, so Gm follows 1/R and not 1/T.
 xm1i NBI NBI VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 xm2ia D2I NBI SRCI VSS sg13_lv_nmos w=10u l=2u ng=2

@@ -39,3 +39,27 @@ def test_other_failures_and_the_last_step_are_not_retried():
     with pytest.raises(spice.SimulationError, match="too small"):
         loop.with_retry(attempt)
     assert scales == [1.0, 0.93, 0.87, 0.5, 0.3]
+
+
+class FakeContext:
+    def __init__(self, failures):
+        self.failures, self.runs = failures, []
+
+    def run(self, name, body, expect=()):
+        self.runs.append((name, body))
+        if len(self.runs) <= self.failures:
+            raise spice.SimulationError(f"{name}: 'Timestep too small' in the log")
+        return {"supply_uw": 33.0}
+
+
+def test_a_deck_is_run_again_at_the_next_step_under_its_own_name():
+    ctx = FakeContext(1)
+    values = loop.deck_with_retry(ctx, "power", "x\n.tran 1n 6.7u 0 1n uic\n", "6.7u", expect=["supply_uw"])
+    assert values["supply_uw"] == 33.0 and values["step_scale"] == 0.93
+    assert [name for name, _ in ctx.runs] == ["power", "power_step93"]
+    assert ".tran 0.93n 6.7u 0 0.93n uic" in ctx.runs[1][1]
+
+
+def test_a_deck_without_its_transient_line_fails():
+    with pytest.raises(spice.SimulationError, match="no '.tran 1n 10u 0 1n uic' line"):
+        loop.deck_with_retry(FakeContext(0), "lock", ".tran 1n 6.7u 0 1n uic\n", "10u")

@@ -15,8 +15,8 @@ UPDATES_EXTRA = 2
 # at 5e-4, and again at 2e-4 at the slow corner, where the slow range's gain is about 0.5.
 SETTLED_SPREAD = (5e-4, 1e-4)
 # Updates run on once the slow range has passed that check, and measured instead. A point still
-# closing in by half its distance an update passes the check up to about 0.01% short; two more
-# updates leave a quarter of that. The fast range's scatter hides such a residue.
+# closing in by half its distance an update (a gain of about 0.5) passes the check up to about 0.01%
+# short; two more updates leave a quarter of that. The fast range's scatter hides such a residue.
 UPDATES_CONFIRM = (0, 2)
 SETTLE_AFTER_CODE = 6
 WAVES = "v(clk) v(xdut.ldis) v(xdut.vctrl)"
@@ -73,6 +73,21 @@ def with_retry(attempt):
         result["step_scale"] = scale
         return result
 
+
+def deck_with_retry(ctx, name, body, stop, expect=(), then=None):
+    """Run a bench deck whose one transient is '.tran 1n STOP 0 1n uic' through with_retry, each attempt
+    at its own step and under its own name. Returns then(values), or the printed values."""
+    tran = ".tran {step} " + stop + " 0 {step} uic"
+    if body.count(tran.format(step="1n")) != 1:
+        raise spice.SimulationError(f"{name}: no '{tran.format(step='1n')}' line to set the step of")
+
+    def attempt(scale):
+        label = name if scale == 1.0 else f"{name}_step{int(round(scale * 100))}"
+        values = ctx.run(label, body.replace(tran.format(step="1n"), tran.format(step=f"{scale:g}n")),
+                         expect=expect)
+        return then(values) if then else values
+
+    return with_retry(attempt)
 
 def figures(path, vdd, range_bit=0, after_s=0.0):
     """Frequency over the last three updates and VCTRL there; fails if they are not settled."""

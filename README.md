@@ -176,7 +176,7 @@ above: ganfll SIGNOFF OPEN, ganfll_frontend SIGNOFF PASS), 2318 s and 17,806 CPU
 `make test` every ngspice run of the command benches first takes one of eight slots (GANFLL_SLOTS,
 `python/ganfll/spice.py`), so the runs of all benches never outnumber the cores. Before, signoff started
 the benches of every corner at once with three or four runs each, and each run's CPU time grew by up
-to twice (8 runs side by side cost 33% more each than one alone on this machine). A whole-loop run
+to twice (a 3 µs whole-loop deck run 8 at a time outside CI took 33% more CPU time each than alone). A whole-loop run
 costs about 16 CPU s a microsecond of simulated time in the fast range, and a slow-range update four
 times as long about 17 s. Runs that stop with 'timestep too small' are run again at 0.93 and 0.87 of
 the step before the half; the slow bench at the slow corner still lost two runs to it.
