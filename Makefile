@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
-export SPICE_USERINIT_DIR := $(CURDIR)/spice
+export SPICE_USERINIT_DIR := $(CURDIR)/build/spiceinit
 
 COSIM := build/cosim/ganfll_phasegen.so
 PDK_ROOT ?= /opt/pdk

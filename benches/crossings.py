@@ -34,7 +34,6 @@ BENCHES = {
 def command(name, header, netlist, workdir, vdd, temp):
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(workdir),
                SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp), SIGNOFF_CORNER=name)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
     proc = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     (workdir / "bench.log").write_text(proc.stdout + proc.stderr)

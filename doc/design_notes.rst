@@ -373,6 +373,59 @@ Whole loop
   and every bench that runs the whole loop retries, the power bench among them (it was a deck
   that signoff ran once). The cause is not found.
 
+* The slow range needed a 1 ns step because at 2 ns it settled at +0.04% and then jumped to +0.37 to
+  +0.41% from its ninth update with VCTRL unchanged, and at 4 ns it wandered between -0.7 and +0.9%
+  (typical, 27 °C, 1.2 V, FT 1979, TC 6). We saved c0, the tap, SC0, STAP, DIS, DISB, INT, SMP and
+  VCTRL over the run at 1 ns and at 2 ns. The held C0, the tap and the sampled difference simply
+  followed the discharge window, and the window itself was wrong: from the jump on it was 1.35 to 1.47 ns
+  longer than the VCO period in every update, where at 1 ns it stayed within 0.02 ns (at 4 ns it was off
+  by up to 4.3 ns in some updates). With the flip-flop's inner nodes saved, DIS rose about 2 ns before the
+  VCO edge that should raise it. In the step that ends on that edge, after a 2 ns step, the solver
+  moved the slave latch to its other state while both slave transmission gates were still off (SLAVE
+  fell from 1.2 to 0.22 V in one 0.19 ns step with CKP at 0 V), and the truncation error test, held at
+  trtol 7 by xtrtol for the co-simulated runs, took the step. With trtol 1 the window stays within 3 ps
+  of the period at 2 and 4 ns, and the locked slow range came out +0.0216% at 1 ns, +0.0222% at 2 ns and
+  +0.026% at 4 ns, scattering by about 0.001% an update. Whole-loop sessions now set xtrtol=1 in their
+  control section, since signoff's header sets xtrtol for every run, and the slow range runs at 2 ns.
+  A slow-range update costs about as much at 2 ns and trtol 1 as at 1 ns and trtol 7.
+* The same tolerance was behind the fast range's scatter. A locked fast-range update scattered by
+  0.010% (one sigma) at 1 ns and 0.0064% at 0.5 ns with trtol 7, neighbouring updates correlated by
+  about 0.35, and by 0.0039% at trtol 2, 0.0096% at trtol 3 and 0.0022% at trtol 1 (1 ns, 21 updates each,
+  typical, 1.2 V). At trtol 1 the step still mattered: 1.08 V came out -0.0297% at 1 ns, -0.0406% at
+  0.5 ns and -0.0408% at 0.25 ns (FT 1973, TC 6), while 1.2 and 1.32 V moved by 0.001 and 0.002%. A 1 ns
+  step thus took about 900 ppm/V off the low half-slope. The fast range now runs at 0.5 ns with trtol 1,
+  which costs about 1.6 times as much an update as 1 ns with trtol 7, because the edges set the step
+  at trtol 1. The locked level moves with the tolerance too (-0.033% at trtol 1, -0.013% at 2, -0.023% at
+  3 and -0.008% at 7, 1 ns), so the trim codes of the sweeps moved by a few steps (FT 1979 to 1973 at
+  typical).
+* With three updates a supply point at trtol 7 moved the supply figure by about 1000 ppm/V, and eight
+  at 0.5 ns by about 400 ppm/V. The three supply points at 27 °C are now measured over eight updates in
+  the fast range and four in the slow range, after their settling check passes, and the check must hold
+  again over all of them. The benches print the signed half-slopes and the span beside the row, and
+  the standard error of the row's figure from each point's scatter (supply_resolution_ppm_per_v, held
+  at 200 ppm/V by a row of the project's own). The standard error is widened for the correlation of
+  neighbouring updates. In the fast range the trimmed run's second code is measured the same way and
+  serves as the 1.2 V point when it is the nearer code, which saves a run from EN.
+* The CI run of 550bc1c on a shared machine ended SIGNOFF FAIL, because the front end's ranges bench
+  waited 28 minutes for one of the eight ngspice slots that the whole loop's sweeps held and signoff
+  stopped it at its 30-minute time-out. signoff's time-out counts from a command's start, the wait for
+  a slot included. We sized the time-outs rather than make the slots fair, because a fair queue still
+  leaves a bench behind everything that asked before it, and that wait has no bound but the CPU time
+  of both configurations over the core count. Every command bench of both configurations now has 110
+  minutes, more than 13,200 CPU s over two cores, and CI itself stops at 120.
+* With the co-simulation library missing, ngspice printed "d_cosim failed to load simulation binary"
+  as an instance message, ran the whole loop with no logic and exited 0, and the run function passed
+  it. It is now a failure, named ahead of a stop for non-convergence since no other step can mend it.
+  The models and the osdi libraries came from a kit path written into the code and into
+  spice/.spiceinit. Both now come from PDK_ROOT, and the start-up file for runs outside signoff is
+  written into build/spiceinit.
+* Stops with 'timestep too small' still come at single points of the sweeps with trtol 1, at the
+  slow range's -40 °C point three times in a row at typical. One of them was traced: at typical, -40 °C,
+  1.2 V, FT 1973, TC 6, slow range at 4 ns, the run stops at 10.83 µs every time, with or without
+  itl4=100, at the rising CKL edge that starts h2, where the phase generator changes no output and only
+  the discharge flip-flop switches. The phase generator's last events before it were 183 ns earlier.
+  The cause is not found.
+
 Front end
 ---------
 

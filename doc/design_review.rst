@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and got only the
 requirements and the plan. They worked concrete cases by hand and from the kit's model files, and the plan
 was changed where a case held. A second reading of the plan and the specification added cases S1 to S4,
-and the later reviews added R10 to R23 and the labelled nets. This table keeps each finding, what was
+and the later reviews added R10 to R37 and the labelled nets. This table keeps each finding, what was
 done about it and the run that covers it. "Run" means the named bench was simulated in this project, and
 the result column gives what it printed.
 
@@ -229,3 +229,97 @@ the result column gives what it printed.
        in signoff/ganfll_frontend.toml. Run: see R8 and R19. With the extracted drivers the window moves
        -50.9, -121.6 and -26.1 ps/V (``signoff sim`` on a copy of signoff/ganfll.toml that gives the
        drivers their layout), so the whole loop still simulates the drivers' schematic, listed.
+   * - R24
+     - With other simulations on the machine, the front end's ranges bench waited 28 minutes for an
+       ngspice slot that the whole loop's sweeps held and reached signoff's 30-minute time-out. On a
+       2-core machine the CI of 17,800 to 20,000 CPU s cannot finish within 120 minutes.
+     - CI red, nothing lands
+     - Every command bench of both configurations has a 110-minute time-out, more than the CPU time of
+       both configurations over two cores. The slow range's 1 ns step was traced to a numerical fault
+       (trtol 7) and now runs at 2 ns with trtol 1. The drivers bench measures its windows from 0.8 to
+       2.4 µs instead of 1.2 to 3.5 µs.
+     - The final CI run with two busy processes beside it, and .ci/run's CPU total (README). The CPU
+       goal of 10,000 s is not met, listed.
+   * - R25
+     - The integrator's random offset (about 1.06 mV sigma) gives each part its own supply slope of about
+       2350 ppm/V sigma, which corner runs never show.
+     - fails supply_sensitivity_fast in silicon
+     - Offset cancellation within every update, with the supply work that follows the model and the logic.
+     - Not built yet.
+   * - R26
+     - The discharge switch's overlap charge after cut-off, the reset PMOS's and the sampling switches'
+       are fixed in volts, and a full-swing dummy cannot return them.
+     - fails supply_sensitivity_fast
+     - Cancelling charges that are fixed in volts too, sized from a charge account, with the supply work.
+     - Not built yet.
+   * - R27
+     - The discharge window holds its row on the drivers' schematic only; the drawn drivers move it -51
+       to -122 ps/V.
+     - fails discharge_window_supply in silicon
+     - Both window edges retimed at the switch and drawn mirror-symmetric, with the supply work.
+     - Not built yet.
+   * - R28
+     - The supply figure came from three updates with a 0.02% scatter and bent back at 1.32 V, and the
+       terms bench disagreed with it in sign.
+     - false figure
+     - The scatter was numerical (trtol 7). Whole-loop sessions run at trtol 1, the fast range at 0.5 ns,
+       and each supply point at 27 °C is measured over eight updates (four in the slow range) after its
+       settling check. The benches print the signed half-slopes and the span, and the row's standard
+       error. The terms bench runs on the fast bench's own trim and measures the loop the same way.
+     - ``tests/test_supply_measure.py`` (known slopes and scatter, either order, garbled points) and
+       ``tests/test_loop_figures.py``; rows supply_resolution_fast and supply_resolution_slow (200 ppm/V)
+       at every corner; ``make supply-terms`` at typical and slow, outside CI (design notes).
+   * - R29
+     - A phase generator that does not load only prints an instance message, and the run passes.
+     - false figure
+     - "d_cosim failed to load simulation binary" fails the run and the paused session.
+     - ``tests/test_cosim_load.py`` runs ngspice on a deck with a missing library, run and paused, and
+       on the built library.
+   * - R30
+     - The kit path is written into the code and into spice/.spiceinit.
+     - fails on any other install
+     - Models and osdi libraries come from PDK_ROOT; the start-up file is written into build/spiceinit.
+     - ``tests/test_kit_root.py``: a kit root named nokit fails before ngspice runs, and the header and
+       start-up file follow PDK_ROOT.
+   * - R31
+     - An EN toggle while locked stops the simulator, and no bench shows a relock.
+     - mode changes unverified
+     - A modes bench, with the supply work.
+     - Not built yet.
+   * - R32
+     - The slow range's loop gain spans about 0.5 to 1.4 against 0.58 to 0.90 in the fast range.
+     - fails slow_error at the fast corner
+     - The slow range keeps the fast range's Gm and switches in three more C_INT units, with the supply
+       work.
+     - Not built yet.
+   * - R33
+     - Sized on the charge account as it stood, the dummies would double the fast row.
+     - false figure
+     - Nothing is sized until the front end alone and the loop's terms match the signed row within
+       300 ppm/V in both ranges at typical and at the slow corner.
+     - ``make supply-terms`` prints the terms, the loop's signed slopes and closure_ppm_per_v. Run: see
+       the design notes.
+   * - R34
+     - The relative term (+1415 ppm/V on the front end alone, +2482 in the loop) has no share that it can
+       meet and is not located.
+     - fails supply_spread
+     - Each switch path's on-resistance and the divider ratio against supply, with the supply work.
+     - Not built yet.
+   * - R35
+     - Choppers at the folding nodes leave the top mirror's offset and the duty and lag residues, about
+       twice the residual budget.
+     - fails the residual share
+     - The whole signal path chopped, or auto-zero, chosen by a residual bench, with the supply work.
+     - Not built yet.
+   * - R36
+     - A clocked final stage needs both clock phases, and one inverter between them moves the window.
+     - fails discharge_window_supply on the extracted drivers
+     - Both phases from one node with equal loads and edges under 0.1 ns, with the supply work.
+     - Not built yet.
+   * - R37
+     - The new rows do not fit the CPU goal, and a fixed order of configurations does not stop a queue
+       inside one.
+     - CI past 120 minutes on 2 cores
+     - Time-outs sized for the queue (R24). Each new row is costed before it is built, and the mismatch
+       rows of the supply work run on the shortest circuit that shows them.
+     - The 110-minute time-outs in both configurations; the mismatch rows are not built yet.

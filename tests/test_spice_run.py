@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -40,3 +41,11 @@ def test_values_of_a_clean_run_are_returned(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, 0, "other = 1\n")
     with pytest.raises(spice.SimulationError, match="no value for gain"):
         ctx.run("p", ".tran 1n 1u\n", expect=["gain"])
+
+
+def test_a_paused_run_that_stops_names_the_stop_before_the_abort():
+    # the output of a paused loop run at the fast corner's -40 C point, as ngspice printed it
+    output = (Path(__file__).parent / "cases" / "session_timestep_stop.txt").read_text()
+    assert spice.session_problem(output) == "Timestep too small"
+    assert spice.session_problem(output.replace("Timestep too small", "Timestep fine")) == "simulation(s) aborted"
+    assert spice.session_problem("ngspice 36 -> run\nNo. of Data Rows : 8245\n") is None

@@ -33,14 +33,21 @@ def best_tc(ctx):
     return min(15, max(0, round(-slopes[0] * 15 / (slopes[15] - slopes[0]))))
 
 
-def user_trim(ctx):
+def user_trim(ctx, measured=loop.UPDATES_MEASURED):
     """The user's trim at 27 C and 1.2 V: TC from the front end over temperature, then FT from the trim
-    table and one trimmed loop run in the fast range. Returns the TC code and the trimmed run."""
+    table and one trimmed loop run in the fast range. Returns the TC code and the trimmed run, whose
+    second code is measured over `measured` updates."""
     tc = best_tc(ctx)
     table, _ = trim.simulate(ctx, tc=tc, range_bit=0, fine_step=trim.SEARCH_FINE_STEP)
     code = trim.nearest_code(table, 1.0 / loop.TARGET_HZ)
-    trimmed, _, _ = loop.trimmed(ctx, "trim", lambda c: table[c], code, tc, 0, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    trimmed, _, _ = loop.trimmed(ctx, "trim", lambda c: table[c], code, tc, 0, vdd=TRIM_VDD, temp=TRIM_TEMP,
+                                 measured=measured)
     return tc, trimmed
+
+
+def measured_updates(range_bit, temp):
+    """Updates measured at each point: more at the trim temperature, whose points give the supply rows."""
+    return loop.SUPPLY_UPDATES[range_bit] if temp == TRIM_TEMP else loop.UPDATES_MEASURED
 
 
 def _task(args):
@@ -49,7 +56,8 @@ def _task(args):
     ctx = spice.Context(ctx.header, ctx.netlist, ctx.workdir / name, ctx.vdd, ctx.temp, ctx.corner, ctx.seed)
     names = [run_name(range_bit, temp, vdd) for vdd in supplies]
     try:
-        points = loop.run_supplies(ctx, names, code, tc, range_bit, supplies, temp=temp, keep_going=keep_going)
+        points = loop.run_supplies(ctx, names, code, tc, range_bit, supplies, temp=temp, keep_going=keep_going,
+                                   measured=measured_updates(range_bit, temp))
     except (spice.SimulationError, measure.MeasurementError) as error:
         if not keep_going:
             raise
@@ -98,7 +106,13 @@ def merged(results):
 
 
 def summary(results):
-    """error_pct at every point, the worst, and the supply sensitivity at 27 C."""
+    """error_pct at every point, the worst, the supply sensitivity at 27 C, and the signed supply slopes
+    with the row's resolution (measure.supply_slopes)."""
     errors = {point: result["error_pct"] for point, result in results.items()}
     supply = [(vdd, results[(TRIM_TEMP, vdd)]["freq_hz"]) for vdd in SUPPLIES]
-    return errors, measure.worst_error_pct(errors.values()), measure.supply_sensitivity_ppm_per_v(supply)
+    missing = [vdd for vdd in SUPPLIES if "freq_error" not in results[(TRIM_TEMP, vdd)]]
+    if missing:
+        raise measure.MeasurementError(f"no frequency error at {missing} V: a supply point was measured too briefly")
+    slopes = measure.supply_slopes({vdd: (results[(TRIM_TEMP, vdd)]["freq_hz"], results[(TRIM_TEMP, vdd)]["freq_error"])
+                                    for vdd in SUPPLIES}, TRIM_VDD)
+    return errors, measure.worst_error_pct(errors.values()), measure.supply_sensitivity_ppm_per_v(supply), slopes

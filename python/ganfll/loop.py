@@ -7,10 +7,14 @@ from . import measure, spice
 TARGET_HZ = 10e6
 TARGET_SLOW_HZ = 2.5e6
 UPDATES_MEASURED = 3
+# Updates measured at a supply point of the supply rows, after the point has passed its settling
+# check. One update scatters by about 0.001% at trtol 1, with neighbours correlated, and the supply
+# rows must resolve 200 ppm/V from two points 0.12 V apart.
+SUPPLY_UPDATES = (8, 4)
 UPDATES_TO_LOCK = 10
 UPDATES_EXTRA = 2
-# Largest spread of the three measured update frequencies. In the fast range the update-to-update
-# scatter of the 1 ns step limit sets it. The slow range scatters far less (0.002%). A point stepped
+# Largest spread of the three measured update frequencies. The fast range's was set by its scatter at
+# trtol 7 (0.01% an update) and is kept. A point stepped
 # within a run, still settling by half each update, was taken 0.012% from the same point run alone
 # at 5e-4, and again at 2e-4 at the slow corner, where the slow range's gain is about 0.5.
 SETTLED_SPREAD = (5e-4, 1e-4)
@@ -31,13 +35,23 @@ def update_s(range_bit):
 
 
 def step_limit_s(range_bit):
-    """Largest time step, 1 ns in both ranges. In the fast range 1 ns moved the locked period by about
-    0.01% against 0.5 ns, where 2 ns moved it 0.03% and left 0.05 ns of numerical jitter on each
-    period. Once locked, the fast range's update frequency scatters by about 0.013% (one sigma) from
-    update to update at 1 ns and about 0.003% at 0.5 ns, for 20% more CPU time. In the slow range,
-    with the discharge flip-flop and the extracted front end, the update frequency wandered by 0.3%
-    (2 ns) and 0.5% (4 ns) once locked, and scatters by about 0.002% at 1 ns."""
-    return 1e-9
+    """Largest time step: 0.5 ns in the fast range, 2 ns in the slow range, both with the truncation
+    error held at trtol 1 (TRUNCATION_TOLERANCE).
+
+    At trtol 7 the discharge flip-flop's slave latch sometimes flipped in the step before the clock
+    edge after a long step, so DIS opened up to a step early. The slow range then wandered by 0.3% at
+    2 ns and 0.5% at 4 ns, and the fast range's update frequency scattered by about 0.01% at 1 ns. At
+    trtol 1 the window stays within 3 ps of the VCO period at 2 and 4 ns. Typical corner, FT 1973, TC 6,
+    27 C: the locked slow range came out +0.0216% at 1 ns, +0.0222% at 2 ns and +0.026% at 4 ns, and the
+    fast range at 1.08 V -0.0297% at 1 ns, -0.0406% at 0.5 ns and -0.0408% at 0.25 ns. One update
+    scatters by about 0.001% at these steps. With trtol 1 the edges set the step, so 0.5 ns costs about
+    as much as 1 ns in the fast range, and 2 ns about 5% more than 4 ns in the slow range."""
+    return 2e-9 if range_bit else 0.5e-9
+
+
+# trtol of every whole-loop session, set in the run's control section because signoff's header
+# sets xtrtol for every run and an .option in the deck does not override it
+TRUNCATION_TOLERANCE = 1
 
 
 # A run that stops with 'timestep too small' is run again from the start with another step limit.
@@ -56,7 +70,7 @@ def deck(ft, tc, range_bit, t_stop_s, scale=1.0):
     return f"""
 .param ft={ft} tc={tc} range_bit={range_bit} t_enable=0.5u
 .include $ROOT/benches/ganfll_pins.spice
-.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+.options method=gear reltol=1e-4 xtrtol=1 rshunt=1e12
 .tran {step} {t_stop_s} 0 {step} uic
 """
 
@@ -89,45 +103,63 @@ def deck_with_retry(ctx, name, body, stop, expect=(), then=None):
 
     return with_retry(attempt)
 
-def figures(path, vdd, range_bit=0, after_s=0.0):
-    """Frequency over the last three updates and VCTRL there; fails if they are not settled."""
+def figures(path, vdd, range_bit=0, after_s=0.0, measured=UPDATES_MEASURED):
+    """Frequency over the last `measured` updates and VCTRL there; fails if they are not settled.
+
+    With four or more updates, freq_error is the relative standard error of the frequency."""
     time, (clock, discharge, vctrl) = measure.load_wrdata(path, 3)
     level = vdd / 2
     update_end, update_freq = measure.update_frequencies(measure.rising_edges(time, discharge, level))
     keep = update_end > after_s
     update_end, update_freq = update_end[keep], update_freq[keep]
-    last = update_freq[-UPDATES_MEASURED:]
-    if last.size < UPDATES_MEASURED:
-        raise measure.MeasurementError(f"fewer than {UPDATES_MEASURED} updates to measure")
+    last = update_freq[-measured:]
+    if last.size < measured:
+        raise measure.MeasurementError(f"fewer than {measured} updates to measure")
     if np.ptp(last) / np.mean(last) > SETTLED_SPREAD[range_bit]:
         raise measure.MeasurementError("the loop has not settled in the measured updates")
     edges = measure.rising_edges(time, clock, level)
-    edges = edges[edges >= update_end[-UPDATES_MEASURED - 1]] if update_end.size > UPDATES_MEASURED else edges
-    if edges.size < 4 * UPDATES_MEASURED - 2:
+    edges = edges[edges >= update_end[-measured - 1]] if update_end.size > measured else edges
+    if edges.size < 4 * measured - 2:
         raise measure.MeasurementError("too few clock edges in the measured updates")
     freq = measure.frequency(edges, edges.size - 1)
-    return {"freq_hz": freq, "error_pct": measure.error_pct(freq, target_hz(range_bit)),
-            "vctrl_v": float(vctrl[-1]), "end_s": float(time[-1])}
+    result = {"freq_hz": freq, "error_pct": measure.error_pct(freq, target_hz(range_bit)),
+              "vctrl_v": float(vctrl[-1]), "end_s": float(time[-1]), "updates": int(last.size)}
+    if measured >= 4:
+        result["freq_error"] = measure.mean_with_error(last)[1]
+    return result
 
 
-def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0):
+def extra_updates(measured):
+    """Updates that a point measured over `measured` updates needs beyond the usual three."""
+    return max(0, measured - UPDATES_MEASURED)
+
+
+def settled(session, name, vdd, range_bit, stop_s, limit_s, after_s=0.0, measured=UPDATES_MEASURED):
     """Run on in steps of two updates until the last three are settled, up to limit_s; in the slow range
-    run on UPDATES_CONFIRM more and measure those, where the limit leaves room."""
+    run on UPDATES_CONFIRM more and measure those, where the limit leaves room.
+
+    A point measured over more updates (a supply point) runs on that many after its check and must
+    pass the check again over all of them; a limit without room for them fails."""
     path = session.ctx.workdir / f"{name}.txt"
-    confirmed = UPDATES_CONFIRM[range_bit] == 0
+    confirm = max(UPDATES_CONFIRM[range_bit], measured if measured > UPDATES_MEASURED else 0)
+    confirmed = confirm == 0
     while True:
         session.send(f"stop when time > {stop_s}", "resume" if session.started else "run",
                      "delete all", f"wrdata {path.name} {WAVES}")
         session.started = True
         try:
-            result = figures(path, vdd, range_bit, after_s)
+            result = figures(path, vdd, range_bit, after_s, measured if confirmed else UPDATES_MEASURED)
         except measure.MeasurementError as error:
             if stop_s >= limit_s or "not settled" not in str(error):
                 raise
             stop_s += UPDATES_EXTRA * update_s(range_bit)
             continue
-        more = UPDATES_CONFIRM[range_bit] * update_s(range_bit)
-        if confirmed or stop_s + more > limit_s:
+        more = confirm * update_s(range_bit)
+        if confirmed:
+            return result
+        if stop_s + more > limit_s:
+            if measured > UPDATES_MEASURED:
+                raise measure.MeasurementError(f"no room left for the {measured} measured updates")
             return result
         confirmed = True
         stop_s += more
@@ -138,7 +170,7 @@ def open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit_s, scale=1.0):
     label = name if scale == 1.0 else f"{name}_step{int(round(scale * 100))}"
     session = spice.Session(ctx, label, deck(ft, tc, range_bit, limit_s + 1e-6, scale), vdd=vdd, temp=temp)
     session.started = False
-    session.send(f"save {WAVES}")
+    session.send(f"save {WAVES}", f"option xtrtol={TRUNCATION_TOLERANCE}")
     return session
 
 
@@ -148,15 +180,15 @@ def first_stop_s(range_bit):
     return 0.5e-6 + UPDATES_TO_LOCK * update_s(range_bit)
 
 
-def run(ctx, name, ft, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
+def run(ctx, name, ft, tc, range_bit=0, vdd=None, temp=None, limit_updates=24, measured=UPDATES_MEASURED):
     """One loop run at a code, supply and temperature, measured once settled."""
     vdd_run = ctx.vdd if vdd is None else vdd
-    limit = 0.5e-6 + limit_updates * update_s(range_bit)
+    limit = 0.5e-6 + (limit_updates + extra_updates(measured)) * update_s(range_bit)
 
     def attempt(scale):
         session = open_session(ctx, name, ft, tc, range_bit, vdd, temp, limit, scale)
         try:
-            return settled(session, name, vdd_run, range_bit, first_stop_s(range_bit), limit)
+            return settled(session, name, vdd_run, range_bit, first_stop_s(range_bit), limit, measured=measured)
         finally:
             session.close()
 
@@ -207,22 +239,25 @@ def session_time(session):
     return values["now"]
 
 
-def step_supply(session, name, bits, old_vdd, new_vdd, range_bit, now_s):
+def step_supply(session, name, bits, old_vdd, new_vdd, range_bit, now_s, measured=UPDATES_MEASURED):
     """Ramp the supply and every pin that is high from old_vdd to new_vdd just after now_s, then run on
     until the loop has settled again; measured as a separate run is, on updates after the ramp only."""
     start = now_s + 1e-9
     session.send(*pin_changes(bits, old_vdd, bits, new_vdd, start, SUPPLY_RAMP_S))
     ramped = start + SUPPLY_RAMP_S
+    limit = ramped + (STEP_LIMIT_UPDATES + extra_updates(measured)) * update_s(range_bit)
     return settled(session, name, new_vdd, range_bit, ramped + STEP_SETTLE_UPDATES * update_s(range_bit),
-                   ramped + STEP_LIMIT_UPDATES * update_s(range_bit), after_s=ramped)
+                   limit, after_s=ramped, measured=measured)
 
 
-def stepped_limit_s(range_bit, steps, limit_updates):
-    return 0.5e-6 + limit_updates * update_s(range_bit) + steps * (
-        SUPPLY_RAMP_S + 1e-9 + STEP_LIMIT_UPDATES * update_s(range_bit))
+def stepped_limit_s(range_bit, steps, limit_updates, measured=UPDATES_MEASURED):
+    extra = extra_updates(measured)
+    return 0.5e-6 + (limit_updates + extra) * update_s(range_bit) + steps * (
+        SUPPLY_RAMP_S + 1e-9 + (STEP_LIMIT_UPDATES + extra) * update_s(range_bit))
 
 
-def run_supplies(ctx, names, ft, tc, range_bit, supplies, temp=None, limit_updates=24, keep_going=False):
+def run_supplies(ctx, names, ft, tc, range_bit, supplies, temp=None, limit_updates=24, keep_going=False,
+                 measured=UPDATES_MEASURED):
     """One run at one temperature through several supplies (design review R22): locked at the first,
     then the supply and every pin stepped to each next one, measured once settled again.
 
@@ -232,18 +267,19 @@ def run_supplies(ctx, names, ft, tc, range_bit, supplies, temp=None, limit_updat
     if len(names) != len(supplies) or not supplies:
         raise ValueError("one name for each supply")
     bits = pin_bits(ft, tc, range_bit)
-    limit = 0.5e-6 + limit_updates * update_s(range_bit)
-    end = stepped_limit_s(range_bit, len(supplies) - 1, limit_updates)
+    limit = 0.5e-6 + (limit_updates + extra_updates(measured)) * update_s(range_bit)
+    end = stepped_limit_s(range_bit, len(supplies) - 1, limit_updates, measured)
 
     def attempt(scale):
         session = open_session(ctx, names[0], ft, tc, range_bit, supplies[0], temp, end, scale)
         points = {}
         try:
-            points[supplies[0]] = settled(session, names[0], supplies[0], range_bit, first_stop_s(range_bit), limit)
+            points[supplies[0]] = settled(session, names[0], supplies[0], range_bit, first_stop_s(range_bit), limit,
+                                          measured=measured)
             now = points[supplies[0]]["end_s"]
             for old, new, name in zip(supplies, supplies[1:], names[1:]):
                 try:
-                    points[new] = step_supply(session, name, bits, old, new, range_bit, now)
+                    points[new] = step_supply(session, name, bits, old, new, range_bit, now, measured)
                     now = points[new]["end_s"]
                 except measure.MeasurementError as error:
                     if not keep_going:
@@ -261,23 +297,25 @@ def run_supplies(ctx, names, ft, tc, range_bit, supplies, temp=None, limit_updat
     return result["points"]
 
 
-def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, temp=None, limit_updates=24):
+def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, temp=None, limit_updates=24,
+            measured=UPDATES_MEASURED):
     """Lock at the table's code, then move to the code that the loop's measured offset points to.
 
     The front-end table and the loop differ by a small offset (the integrator, the real drivers and
     the sampling switches). The first run measures it, and the second code is the one nearest the
     target with that offset, or the first code's neighbour toward the target when they agree. It is
     applied by stopping the run and changing the trim sources, so the loop starts from the VCTRL it
-    had locked to and needs only three updates to settle before three are measured. Returns the run
-    nearer the target and both runs."""
+    had locked to and needs only three updates to settle before three are measured, or `measured`
+    updates once settled. Returns the run nearer the target and both runs."""
     vdd_run = ctx.vdd if vdd is None else vdd
     period = update_s(range_bit) / 4
     limit = 0.5e-6 + limit_updates * update_s(range_bit)
     cpu_before = ctx.cpu_s
 
     def attempt(scale):
+        more = extra_updates(measured) * update_s(range_bit)
         session = open_session(ctx, name, first_code, tc, range_bit, vdd, temp,
-                               limit + 2 * SETTLE_AFTER_CODE * 4 * period, scale)
+                               limit + 2 * SETTLE_AFTER_CODE * 4 * period + more, scale)
         try:
             first = settled(session, f"{name}_first", vdd_run, range_bit, first_stop_s(range_bit), limit)
             offset = 1.0 / first["freq_hz"] - period_of_code(first_code)
@@ -290,7 +328,8 @@ def trimmed(ctx, name, period_of_code, first_code, tc, range_bit=0, vdd=None, te
                                       pin_bits(second_code, tc, range_bit), vdd_run, switched, CODE_EDGE_S))
             second = settled(session, f"{name}_second", vdd_run, range_bit,
                              switched + SETTLE_AFTER_CODE * update_s(range_bit),
-                             switched + 2 * SETTLE_AFTER_CODE * update_s(range_bit), after_s=switched)
+                             switched + 2 * SETTLE_AFTER_CODE * update_s(range_bit) + more, after_s=switched,
+                             measured=measured)
         finally:
             session.close()
         second["code"] = second_code

@@ -127,6 +127,60 @@ def supply_sensitivity_ppm_per_v(points):
     return 1e6 * worst
 
 
+def mean_with_error(values):
+    """Mean of a series of update figures and the standard error of that mean, relative to it.
+
+    Neighbouring updates of a locked loop are not independent: the numerical scatter of one
+    update is partly carried into the next through VCTRL. The error is therefore widened by
+    sqrt((1 + r) / (1 - r)), with r the series' lag-one correlation, taken between 0 and 0.8."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 4 or not np.all(np.isfinite(values)):
+        raise MeasurementError("need at least four finite values for a mean and its error")
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise MeasurementError("the values must have a positive mean")
+    deviation = values - mean
+    power = float(np.sum(deviation ** 2))
+    correlation = float(np.sum(deviation[:-1] * deviation[1:]) / power) if power > 0 else 0.0
+    correlation = min(0.8, max(0.0, correlation))
+    spread = float(np.std(values, ddof=1))
+    error = spread / math.sqrt(values.size) * math.sqrt((1 + correlation) / (1 - correlation))
+    return mean, error / mean
+
+
+def supply_slopes(points, middle_vdd=1.2):
+    """Signed supply slopes about the trim supply, with the standard error of the row's figure.
+
+    points: {vdd: (frequency, relative standard error)} at three supplies, one of them middle_vdd.
+    Returns {"low", "high", "span", "worst", "resolution"} in ppm/V. low and high are the half-slopes
+    from the middle supply down and up, span the slope across the whole range, all in ppm of the
+    middle frequency and positive when the frequency rises with the supply. worst is the largest
+    magnitude of the three, unsigned as the row takes it, and resolution the standard error of
+    that one from the errors of its two points."""
+    if len(points) != 3 or middle_vdd not in points:
+        raise MeasurementError(f"need three supply points, one at {middle_vdd} V")
+    for vdd, (freq, error) in points.items():
+        if not (math.isfinite(freq) and freq > 0 and math.isfinite(error) and error >= 0):
+            raise MeasurementError(f"the point at {vdd} V needs a positive frequency and a finite error")
+    low_vdd, high_vdd = min(points), max(points)
+    if not low_vdd < middle_vdd < high_vdd:
+        raise MeasurementError("the trim supply must lie between the other two")
+    reference = points[middle_vdd][0]
+
+    def slope(first, second):
+        value = (points[second][0] - points[first][0]) / reference / (second - first) * 1e6
+        error = math.hypot(points[first][1], points[second][1]) / (second - first) * 1e6
+        return value, error
+
+    slopes = {"low": slope(low_vdd, middle_vdd), "high": slope(middle_vdd, high_vdd),
+              "span": slope(low_vdd, high_vdd)}
+    worst = max(slopes, key=lambda key: abs(slopes[key][0]))
+    result = {key: value for key, (value, _) in slopes.items()}
+    result["worst"] = abs(slopes[worst][0])
+    result["resolution"] = slopes[worst][1]
+    return result
+
+
 def worst_error_pct(errors):
     """The error of largest magnitude, with its sign."""
     errors = [float(e) for e in errors]

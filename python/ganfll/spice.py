@@ -11,7 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+KIT = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = "/opt/pdk"
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+USERINIT = ROOT / "build" / "spiceinit"
 EXTRACTED_FRONTEND = ROOT / "build" / "extracted" / "ganfll_frontend.spice"
 
 # process, res/cap corner, vdd, temp of the project's corners
@@ -23,9 +26,69 @@ CORNERS = {
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
 
+# log markers
+# A d_cosim instance whose library does not load only prints an instance message, and ngspice then
+# runs the whole transient with no logic and exits 0.
+LOAD_FAILURES = ("d_cosim failed to load simulation binary",)
+STOPS = ("Timestep too small", "timestep too small", "Transient solution failed")
+ERRORS = ("Error", "error:", "failed!", "simulation(s) aborted", "Simulation interrupted")
+
 
 class SimulationError(RuntimeError):
     pass
+
+
+def first_marker(text, markers):
+    """The first of the markers found in a log, or None."""
+    return next((marker for marker in markers if marker in text), None)
+
+
+def session_problem(output):
+    """What failed in a paused run's output, or None. A stop for non-convergence is named ahead of
+    the 'simulation(s) aborted' that follows it, so that the run is tried again at another step."""
+    return first_marker(output, LOAD_FAILURES + STOPS + ERRORS)
+
+
+def kit_folder(kind):
+    """The kit's ngspice folder of one kind (models, osdi) under PDK_ROOT as it is now."""
+    root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+    folder = Path(root) / KIT / "libs.tech" / "ngspice" / kind
+    if not folder.is_dir():
+        raise SimulationError(f"no {KIT} {kind} folder {folder}: check PDK_ROOT")
+    return folder
+
+
+def write_userinit():
+    """ngspice's start-up file for runs outside signoff, with the kit's osdi models from PDK_ROOT."""
+    kit_folder("models")
+    osdi = kit_folder("osdi")
+    paths = [osdi / name for name in OSDI]
+    missing = [path for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"no {missing[0]}: check PDK_ROOT")
+    text = "\n".join(["* ngspice start-up for runs outside signoff, from PDK_ROOT by python/ganfll/spice.py",
+                      "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+                     + [f"osdi {path}" for path in paths]) + "\n"
+    path = USERINIT / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return USERINIT
+    # Runs side by side can write it at once, so each writes its own file and renames it.
+    USERINIT.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=USERINIT, prefix=".spiceinit.", delete=False) as handle:
+        handle.write(text)
+    os.chmod(handle.name, 0o644)
+    os.replace(handle.name, path)
+    return USERINIT
+
+
+def userinit_folder():
+    """SPICE_USERINIT_DIR of a run: signoff's own, or the one written here from PDK_ROOT."""
+    folder = Path(os.environ.get("SPICE_USERINIT_DIR") or USERINIT)
+    if folder.resolve() == USERINIT.resolve():
+        return write_userinit()
+    if not (folder / ".spiceinit").is_file():
+        raise SimulationError(f"no .spiceinit in SPICE_USERINIT_DIR {folder}")
+    return folder
 
 
 def corner_header(name, vdd=None, temp=None, mismatch=False):
@@ -38,14 +101,15 @@ def corner_header(name, vdd=None, temp=None, mismatch=False):
 def point_header(name, process, passive, vdd, temp, mismatch=False):
     """Model header of any process and passive corner at a supply and temperature."""
     suffix = "_mismatch" if mismatch else ""
+    models = kit_folder("models")
     lines = [
         f"* {name}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{passive}{suffix}",
-        f".lib {MODELS}/cornerCAP.lib cap_{passive}{suffix}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{'typ' if passive == 'typ' else passive}",
-        f".lib {MODELS}/cornerDIO.lib dio_tt",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passive}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{passive}{suffix}",
+        f".lib {models}/cornerHBT.lib hbt_{'typ' if passive == 'typ' else passive}",
+        f".lib {models}/cornerDIO.lib dio_tt",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
@@ -201,8 +265,7 @@ class Context:
         """Run one deck and return its printed values; any failure raises."""
         path = self.workdir / f"{name}.sp"
         path.write_text(self.deck(name, body, vdd, temp))
-        env = dict(os.environ)
-        env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(userinit_folder()))
         take_slot()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
@@ -217,15 +280,17 @@ class Context:
         log = proc.stdout + proc.stderr
         (self.workdir / f"{name}.log").write_text(log)
         # A transient that stops for non-convergence can also end ngspice with status 1, and the
-        # message must name the stop so that the run is tried again at another step.
-        for marker in ("Timestep too small", "timestep too small", "Transient solution failed"):
-            if marker in log:
+        # message must name the stop so that the run is tried again at another step. A logic library
+        # that did not load is named ahead of that, since no step can mend it.
+        for markers in (LOAD_FAILURES, STOPS):
+            marker = first_marker(log, markers)
+            if marker:
                 raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
         if proc.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {name}.log")
-        for marker in ("Error", "error:", "failed!", "simulation(s) aborted", "Simulation interrupted"):
-            if marker in log:
-                raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
+        marker = first_marker(log, ERRORS)
+        if marker:
+            raise SimulationError(f"{name}: '{marker}' in the log, see {name}.log")
         values = parse_values(proc.stdout)
         missing = [key for key in expect if key not in values]
         if missing:
@@ -244,8 +309,7 @@ class Session:
         self.name = name
         path = ctx.workdir / f"{name}.sp"
         path.write_text(ctx.deck(name, body, vdd, temp))
-        env = dict(os.environ)
-        env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "spice"))
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(userinit_folder()))
         take_slot()
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.log = open(ctx.workdir / f"{name}.log", "w")
@@ -270,10 +334,10 @@ class Session:
             self.close()
             raise SimulationError(f"{self.name}: ngspice stopped before finishing, see {self.name}.log")
         output = "".join(text)
-        for problem in ("Error", "error:", "failed!", "Timestep too small", "timestep too small", "Transient solution failed"):
-            if problem in output:
-                self.close()
-                raise SimulationError(f"{self.name}: '{problem}' in the log, see {self.name}.log")
+        problem = session_problem(output)
+        if problem:
+            self.close()
+            raise SimulationError(f"{self.name}: '{problem}' in the log, see {self.name}.log")
         return output
 
     def close(self):
@@ -288,9 +352,12 @@ class Session:
             except (BrokenPipeError, subprocess.TimeoutExpired):
                 self.proc.kill()
                 self.proc.wait()
-        for line in self.proc.stdout or []:
-            self.log.write(line)
+        rest = list(self.proc.stdout or [])
+        self.log.writelines(rest)
         self.log.close()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.ctx.cpu_s += (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
         give_slot()
+        problem = first_marker("".join(rest), LOAD_FAILURES)
+        if problem:
+            raise SimulationError(f"{self.name}: '{problem}' in the log, see {self.name}.log")
