@@ -11,7 +11,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT := build/layout/ganfll_frontend.gds
 DRIVERS_LAYOUT := build/layout/ganfll_drivers.gds
 
-.PHONY: all setup cosim layout layout-png drivers-png extract lock temperature-curve supply-terms crossings logic test clean
+.PHONY: all setup cosim layout layout-png drivers-png extract lock temperature-curve supply-terms crossings logic flow test clean
 
 all: cosim
 
@@ -73,6 +73,10 @@ crossings: setup
 # the phase generator's self-checking testbench and reset test in Icarus
 logic:
 	$(PYTHON) benches/logic.py
+
+# the phase generator through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # The two sign-off runs share the machine: the front end's short benches fill the cores that the
 # whole loop's last long sweeps leave idle. Its log is printed after the whole loop's. Both take their
