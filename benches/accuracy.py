@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Fast and slow benches: one trim at 27 C and 1.2 V, then the loop over temperature and supply.
 
-In the fast range every point is a run of its own, the trim point too, so that the three supply
-points at 27 C are measured alike. In the slow range each temperature is one run that locks at
+In the fast range every point is a run of its own. The 1.2 V point at 27 C is the trimmed run's
+second code when that is the nearer code, measured over as many updates as the other two supply
+points, and a run of its own otherwise. In the slow range each temperature is one run that locks at
 1.2 V and then steps the supply and every pin to 1.08 and to 1.32 V (design review R22), and 27 C at
 1.08 V also runs alone, to show how far the stepped point is from it."""
 

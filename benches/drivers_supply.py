@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 from ganfll import measure, spice, timing  # noqa: E402
 
 SUPPLIES = (1.08, 1.32)
-STOP_S = 2.4e-6
+STOP_S = 3.1e-6
 MEASURED_AFTER_S = 0.8e-6
 EDGES_AFTER_S = 0.11e-6
 

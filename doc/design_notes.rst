@@ -419,12 +419,77 @@ Whole loop
   The models and the osdi libraries came from a kit path written into the code and into
   spice/.spiceinit. Both now come from PDK_ROOT, and the start-up file for runs outside signoff is
   written into build/spiceinit.
+* The drivers bench ran 3.5 µs and measured its windows after 1.2 µs. It now measures them after
+  0.8 µs, where the VCO and its start level have settled (the window moved from -0.18 to +0.02 ps/V
+  at typical, within its 0.2 ps spread). Ending at 2.4 µs lost the bench at the slow corner in the
+  CI run of 1998e06, because the start clamp is released at 2.28 µs there and INT had not yet risen
+  for its edge to be timed. It ends at 3.1 µs, and gave +1.1 ps/V and the same edges at the slow
+  corner outside CI (160 CPU s, against 309 to 339 before).
 * Stops with 'timestep too small' still come at single points of the sweeps with trtol 1, at the
   slow range's -40 °C point three times in a row at typical. One of them was traced: at typical, -40 °C,
   1.2 V, FT 1973, TC 6, slow range at 4 ns, the run stops at 10.83 µs every time, with or without
   itl4=100, at the rising CKL edge that starts h2, where the phase generator changes no output and only
   the discharge flip-flop switches. The phase generator's last events before it were 183 ns earlier.
   The cause is not found.
+
+* The terms bench (``make supply-terms``) now trims as the fast bench does and measures the loop's
+  supply points the same way, and prints every slope signed: the low and high half-slopes about
+  1.2 V and the span, in both ranges, for the front end alone through the drivers (its lock period),
+  its window skew, the integrator's systematic offset and the whole loop. Run outside CI at 1998e06's
+  code (schematic blocks, extracted front end):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Span, ppm/V
+       - typical, fast
+       - typical, slow
+       - slow corner, fast
+       - slow corner, slow
+     * - front end alone
+       - +2139
+       - +1656
+       - +3117
+       - +1647
+     * - window skew
+       - -17
+       - -8
+       - +63
+       - +6
+     * - integrator offset
+       - +36
+       - +26
+       - +267
+       - +393
+     * - whole loop
+       - +3108
+       - +2232
+       - +4879
+       - +2376
+     * - loop less the terms
+       - +950
+       - +557
+       - +1433
+       - +330
+
+  The signs now agree: the front end alone gives a positive slope, as the loop does, where the old bench
+  gave -3198 ppm/V for its fixed share and -696 for the loop. The loop still has 950 to 1433 ppm/V in
+  the fast range that the terms do not hold, and its low half-slope is the steeper one (typical: loop
+  +3603 and +2613, front end alone +2119 and +2158; slow corner: loop +5389 and +4369). The largest
+  miss, 1702 ppm/V on the slow corner's high half, is well outside the 300 ppm/V that the account must
+  close to before anything is sized from it, so nothing is sized, and supply_terms_closure is listed.
+  Neither bench yet has the sampling switches' charge on the held C0 or the integrator's gating, which
+  the loop has and the front end alone does not. At the slow corner's process and passives the fast
+  range's supply figure is +5389 ppm/V on the low half, against 4000.
+* The whole CI cannot come under 12,000 CPU s with these benches. A whole-loop update costs about
+  10 CPU s in the fast range and 13 in the slow range at trtol 1, and a point run from EN needs about
+  eleven updates. The fast and slow sweeps need about 120 fast and 100 slow updates a corner with
+  their trims, about 10,000 CPU s for three corners before any retry. The trim bench, which both
+  configurations and the layout fault run (nine times, about 300 CPU s each), adds about 2,700, and
+  the other benches about 4,000. The benches run at typical outside CI: fast 1718 CPU s (two supply
+  points run from EN and the third taken from the trimmed run), slow 2816 (two of its four runs stopped with
+  'timestep too small' once, one of them 58 µs into a 60 µs run, and ran again from the start), loop
+  258 to 286, drivers 147 (it was 309 to 339 in CI), lock 171.
 
 Front end
 ---------

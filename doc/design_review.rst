@@ -115,15 +115,23 @@ the result column gives what it printed.
    * - R16
      - RDY stays high through a range change.
      - fails the user's use of RDY
-     - Belongs to the phase generator's rework, not built yet.
-     - Not built yet. Listed in signoff/pending with the logic rows.
+     - RDY falls while EN is low and when a change of RANGE is applied at an update boundary, and rises
+       64 updates (25.6 µs in the fast range) after the clamp release or the change.
+     - ``benches/logic.py`` (row logic_bench): the Icarus testbench changes RANGE both ways and toggles
+       EN, at 48% and 53% duty, and checks every fall and rise of RDY. Run: 0 failures; with RDY made
+       not to fall on a range change, 150.
    * - R17
      - INT and SMP are decoded from the period counter with the clock level and pulse at every h7-to-h0
        edge in silicon.
      - fails in silicon
-     - Belongs to the phase generator's rework, not built yet. The discharge window no longer depends on
-       the decode: the flip-flop takes both of its edges from the VCO (S2).
-     - Not built yet (needs the flow's netlist and a gate-level simulation).
+     - Every output comes from flip-flops: SMP and the discharge D input from one falling-edge flip-flop
+       each, RST and INT as in R23. The discharge window does not depend on the logic at all: the
+       flip-flop in ganfll_drivers takes both of its edges from the VCO (S2).
+     - ``benches/logic.py`` (row logic_bench) checks every phase of every update and that no output
+       changes off the clock edge that should move it. Run: 0 failures at 48% and 53% duty; the
+       previous RTL gave 2261, among them the zero-width RST and SMP pulses at the counter edges. The
+       whole-loop lock bench at typical gave the same figures with both (3.43686 µs, gain 0.898827). The
+       gate-level simulation of the flow's netlist is not built yet, listed.
    * - R18
      - The corners did not fit in CI at the first cut's cost.
      - margin
@@ -166,8 +174,11 @@ the result column gives what it printed.
      - RST and INT cannot come from single flip-flops, since each starts on a rising edge and ends on a
        falling one.
      - blocks the logic as written
-     - Belongs to the phase generator's rework, not built yet.
-     - Not built yet.
+     - RST is the AND of a rising-edge flip-flop high in h0 and h1 and a falling-edge one high in h7 and
+       h0; INT the AND of a rising-edge flip-flop high in h6 and h7 (once the clamp is released) and the
+       falling-edge SMP flip-flop, high in h5 and h6.
+     - ``benches/logic.py`` as for R17. The planted fault ``tests/faults/logic_integrate_single_flop.patch``
+       takes INT from its rising-edge flip-flop alone, a whole period long. Run: 3272 failures.
    * - S1
      - The slow range was signed off with its own trim code, but the chip has one FT code for both ranges.
        Capacitance on C0 that does not scale by four leaves the slow period about 0.75% short.
@@ -236,8 +247,8 @@ the result column gives what it printed.
      - CI red, nothing lands
      - Every command bench of both configurations has a 110-minute time-out, more than the CPU time of
        both configurations over two cores. The slow range's 1 ns step was traced to a numerical fault
-       (trtol 7) and now runs at 2 ns with trtol 1. The drivers bench measures its windows from 0.8 to
-       2.4 µs instead of 1.2 to 3.5 µs.
+       (trtol 7) and now runs at 2 ns with trtol 1. The drivers bench measures its windows from 0.8 µs
+       and ends at 3.1 µs instead of 3.5 µs.
      - The final CI run with two busy processes beside it, and .ci/run's CPU total (README). The CPU
        goal of 10,000 s is not met, listed.
    * - R25

@@ -107,9 +107,28 @@ make test
 
 The project needs, besides the packages in `requirements.txt`, what the machine image carries: ngspice 45
 with Verilator (for d_cosim), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout and Magic for the
-layouts, and `signoff`, the sign-off command. The last line that `signoff run` prints is the verdict, and
+layouts, Icarus Verilog, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`) for the phase generator, and
+`signoff`, the sign-off command. The last line that `signoff run` prints is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `.ci/run` runs `make test` on a clean clone and prints the run's wall and CPU time.
+
+### Phase generator
+
+`rtl/ganfll_phasegen.sv` is co-simulated in every whole-loop run. Every output comes from
+flip-flops, so none can glitch when the period counter moves. `make logic` runs its self-checking
+Icarus testbench (`tb/ganfll_phasegen_tb.sv`, at 48% and 53% clock duty) and its reset test
+(`tb/ganfll_phasegen_reset_tb.sv`), and `make flow` takes it through the kit's stock OpenROAD flow
+(`flow/run.sh`, in `build/flow`) with the VCO clock at 25 MHz and a 5% derate at the flow's slow and
+fast corners.
+
+| Row or figure | Limit | Figure | Status |
+|---|---|---|---|
+| logic_bench: testbench failures | 0 | 0 (47,992 phase checks) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | met |
+| flow_routing: route violations | 0 | 0 | met |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5% derate | ≥ 0 ns | 11.09, 0.177 ns | met |
+| logic power at 10 MHz, typical (flow's power report, scaled from 25 MHz) | | 15.1 µW | |
+| logic fault (INT from one flip-flop) | must fail | 3272 failures | caught |
 
 ### Front-end layout
 
